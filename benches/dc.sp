@@ -1,0 +1,25 @@
+dc: load regulation of soktrimldo, and the pass device's headroom at 2 mA (review R3)
+* Operating points at no load and at 2 mA; the row takes VIN = 1.15 V.
+* Figures (benches/measure.py dc): loadreg_mv, pass_vsd_margin_mv (VSD - VSD,sat), ng_2ma_v.
+Vsup vsup 0 {vdd}
+Rsup vsup vin 0.1
+Vref vr 0 0.5
+Rref vr vref 10k
+Ven ven 0 {vdd}
+Ren ven en 1k
+Xdut vin 0 vout vref en inn inn ldo_run
+Iload vout 0 0
+.include $ROOT/benches/ldo_run.spice
+.option method=gear reltol=1e-4
+.control
+op
+echo "vout_0 $&v(vout)" > dc.txt
+alter iload dc=2m
+op
+let vsd = v(vin) - v(vout)
+echo "vout_2m $&v(vout)" >> dc.txt
+echo "vsd_2m $&vsd" >> dc.txt
+echo "vdsat_2m $&@n.xdut.xldo.xpass.xmp.nsg13_lv_pmos[vdss]" >> dc.txt
+echo "ng_2m $&v(xdut.xldo.ng)" >> dc.txt
+.endc
+.end

@@ -1,0 +1,334 @@
+#!/usr/bin/env python3
+"""Figures of soktrimldo's benches, read from the data files that the decks write.
+
+Each deck writes its waveforms with ngspice's `wrdata` (wr_singlescale, wr_vecnames) into its run
+folder; signoff then runs `python3 benches/measure.py BENCH` there (the bench's `post`), which
+prints "name = number" lines. Anything missing, empty, garbled or unmeasurable raises MeasureError:
+the script exits non-zero and prints no figure for it, so the row fails instead of passing on a
+stale or zero value. Tests: tests/test_measure.py.
+"""
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A figure that cannot be measured."""
+
+
+# ---------------------------------------------------------------- reading
+
+def load(path):
+    """Read a wrdata file: {column name: array}. An AC file (first column 'frequency') holds
+    re/im pairs, which are joined into complex arrays. Raises MeasureError on any defect."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    with open(path) as f:
+        lines = [ln.split() for ln in f if ln.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two data rows")
+    head, rows = lines[0], lines[1:]
+    try:
+        data = np.array([[float(x) for x in r] for r in rows])
+    except ValueError as e:
+        raise MeasureError(f"{path}: unparsed line ({e})") from None
+    if data.ndim != 2 or data.shape[1] != len(head):
+        raise MeasureError(f"{path}: rows do not match the header")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite values")
+    out = {head[0]: data[:, 0]}
+    if head[0] == "frequency":
+        if (len(head) - 1) % 2:
+            raise MeasureError(f"{path}: AC columns are not re/im pairs")
+        for i in range(1, len(head), 2):
+            if head[i] != head[i + 1]:
+                raise MeasureError(f"{path}: AC pair {head[i]}/{head[i + 1]}")
+            out[head[i]] = data[:, i] + 1j * data[:, i + 1]
+    else:
+        for i in range(1, len(head)):
+            out[head[i]] = data[:, i]
+    x = data[:, 0]
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError(f"{path}: {head[0]} does not rise")
+    return out
+
+
+def column(table, name, path="data"):
+    if name not in table:
+        raise MeasureError(f"{path}: no column {name}")
+    return table[name]
+
+
+# ---------------------------------------------------------------- small-signal
+
+def crossover(freq, lg):
+    """Unity-gain frequency and phase margin of a loop gain lg(f) (negative feedback taken out, so
+    lg is about +|T| at low frequency). pm = 180 + phase at the first downward crossing of 1."""
+    mag = np.abs(lg)
+    if mag[0] <= 1:
+        raise MeasureError("loop gain below 1 at the lowest frequency")
+    ph = np.degrees(np.unwrap(np.angle(lg)))
+    ph = ph - 360.0 * round(ph[0] / 360.0)
+    below = np.nonzero(mag <= 1)[0]
+    if below.size == 0:
+        raise MeasureError("loop gain never falls to 1")
+    k = below[0]
+    lf0, lf1 = math.log10(freq[k - 1]), math.log10(freq[k])
+    lm0, lm1 = math.log10(mag[k - 1]), math.log10(mag[k])
+    a = lm0 / (lm0 - lm1)
+    fu = 10 ** (lf0 + a * (lf1 - lf0))
+    phu = ph[k - 1] + a * (ph[k] - ph[k - 1])
+    return fu, 180.0 + phu
+
+
+def gain_db_at(freq, h, f0):
+    """|h| in dB at f0, interpolated in log frequency."""
+    if not freq[0] <= f0 <= freq[-1]:
+        raise MeasureError(f"{f0} Hz outside the sweep")
+    return float(np.interp(math.log10(f0), np.log10(freq), 20 * np.log10(np.abs(h))))
+
+
+# ---------------------------------------------------------------- transient
+
+def value_at(t, y, t0):
+    if not t[0] <= t0 <= t[-1]:
+        raise MeasureError(f"t = {t0} outside the record")
+    return float(np.interp(t0, t, y))
+
+
+def mean_between(t, y, t0, t1):
+    """Time average of y over [t0, t1] (trapezoids on the simulator's own time points)."""
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise MeasureError(f"window {t0}..{t1} outside the record")
+    tt = np.concatenate(([t0], t[(t > t0) & (t < t1)], [t1]))
+    yy = np.interp(tt, t, y)
+    return float(np.sum((yy[1:] + yy[:-1]) * np.diff(tt)) / 2 / (t1 - t0))
+
+
+def settle_time(t, y, t_ref, lo, hi, t_end=None):
+    """Time from t_ref until y enters [lo, hi] for good (up to t_end), 0 if it is inside from t_ref
+    on. Raises if y is outside the band at t_end (it never settled)."""
+    t_end = t[-1] if t_end is None else t_end
+    if not t[0] <= t_ref < t_end <= t[-1]:
+        raise MeasureError("settling window outside the record")
+    sel = (t > t_ref) & (t < t_end)
+    tt = np.concatenate(([t_ref], t[sel], [t_end]))
+    yy = np.interp(tt, t, y)
+    inside = (yy >= lo) & (yy <= hi)
+    if not inside[-1]:
+        raise MeasureError(f"not inside {lo}..{hi} at the end ({yy[-1]:.6g})")
+    out = np.nonzero(~inside)[0]
+    if out.size == 0:
+        return 0.0
+    k = out[-1]
+    # interpolate the last entry into the band between samples k and k+1
+    edge = hi if yy[k] > hi else lo
+    a = (edge - yy[k]) / (yy[k + 1] - yy[k])
+    return float(tt[k] + a * (tt[k + 1] - tt[k]) - t_ref)
+
+
+def extreme_dev(t, y, t0, t1, ref, sign):
+    """Largest excursion of y beyond ref in [t0, t1]: sign -1 for a drop (ref - min), +1 for a
+    rise (max - ref). Never negative."""
+    sel = (t >= t0) & (t <= t1)
+    if np.count_nonzero(sel) < 2:
+        raise MeasureError("window holds fewer than two samples")
+    w = y[sel]
+    dev = (ref - w.min()) if sign < 0 else (w.max() - ref)
+    return max(0.0, float(dev))
+
+
+# ---------------------------------------------------------------- benches
+
+LOADS = ["0", "10u", "100u", "500u", "1m", "2m"]
+
+
+def bench_loop(out):
+    """loop_<load>.dat: v(inn) (driven side) and v(inn_sw) (returned side) of the series injection."""
+    for load in LOADS:
+        p = f"loop_{load}.dat"
+        tab = load_file(p)
+        f = column(tab, "frequency", p)
+        lg = -column(tab, "v(inn_sw)", p) / column(tab, "v(inn)", p)
+        fu, pm = crossover(f, lg)
+        out(f"fu_khz_{load}", fu / 1e3)
+        out("pm_deg", pm)
+        out(f"lg1k_db_{load}", gain_db_at(f, lg, 1e3))
+
+
+def bench_psrr(out):
+    p = "psrr.dat"
+    tab = load_file(p)
+    f = column(tab, "frequency", p)
+    h = column(tab, "v(vout)", p) / column(tab, "v(vin)", p)
+    out("psrr_db", -gain_db_at(f, h, 1e3))
+
+
+def bench_dc(out):
+    """dc.txt: operating points at VIN 1.15 V, no load and 2 mA: vout_0, vout_2m, and at 2 mA the
+    pass's VSD, its VSD,sat (the model's vdss) and the gate ng."""
+    p = load_params("dc.txt")
+    need = ["vout_0", "vout_2m", "vsd_2m", "vdsat_2m", "ng_2m"]
+    for k in need:
+        if k not in p:
+            raise MeasureError(f"dc.txt: no {k}")
+    out("loadreg_mv", abs(p["vout_0"] - p["vout_2m"]) * 1e3)
+    out("pass_vsd_margin_mv", (p["vsd_2m"] - abs(p["vdsat_2m"])) * 1e3)
+    out("ng_2ma_v", p["ng_2m"])
+
+
+def bench_step(out):
+    """step.dat: VOUT under a 10 uA -> 2 mA step (1 us edge) starting at t_up, and back at t_dn.
+    The times come from the deck's stimulus (step_times.dat), never from a crossing."""
+    times = load_params("step_times.txt")
+    tab = load_file("step.dat")
+    t = column(tab, "time", "step.dat")
+    v = column(tab, "v(vout)", "step.dat")
+    t_up, t_dn, t_end = times["t_up"], times["t_dn"], times["t_end"]
+    v0 = value_at(t, v, t_up)
+    out("undershoot_mv", 1e3 * extreme_dev(t, v, t_up, t_dn, v0, -1))
+    v1 = value_at(t, v, t_dn)
+    out("overshoot_mv", 1e3 * extreme_dev(t, v, t_dn, t_end, v1, +1))
+    out("recover_us", 1e6 * settle_time(t, v, t_dn, 0.985, 1.015, t_end))
+
+
+def bench_trim(out):
+    """trim.dat: VOUT for codes 0..63 (column code, v(vout)), no load."""
+    tab = load_file("trim.dat")
+    code = column(tab, "code", "trim.dat")
+    v = column(tab, "v(vout)", "trim.dat")
+    if code.size != 64 or np.any(code != np.arange(64)):
+        raise MeasureError("trim.dat: codes 0..63 expected in order")
+    steps = np.diff(v) * 1e3
+    out("lsb_mv", abs(v[-1] - v[0]) * 1e3 / 63)
+    out("step_max_mv", float(np.max(np.abs(steps))))
+    out("step_min_mv", float(np.min(np.abs(steps))))
+    out("span_mv", (v[-1] - v[0]) * 1e3)
+
+
+def load_params(path):
+    """name value lines written by a deck (echo ... > file)."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    d = {}
+    with open(path) as f:
+        for ln in f:
+            if not ln.strip():
+                continue
+            parts = ln.split()
+            if len(parts) != 2:
+                raise MeasureError(f"{path}: unparsed line {ln.strip()!r}")
+            try:
+                d[parts[0]] = float(parts[1])
+            except ValueError:
+                raise MeasureError(f"{path}: unparsed value {ln.strip()!r}") from None
+    return d
+
+
+VOUT_NOM = 1.000
+BAND = 0.015
+
+
+def code_at(tab, t, t0, path):
+    """The found code from the logic's read-back lines c5..c0 (kit-cell levels) at t0."""
+    vin = value_at(t, column(tab, "v(vin)", path), t0)
+    code = 0
+    for k in range(5, -1, -1):
+        v = value_at(t, column(tab, f"v(xdut.c{k})", path), t0)
+        if 0.25 * vin < v < 0.75 * vin:
+            raise MeasureError(f"{path}: code bit {k} at {v:.3f} V is not a logic level")
+        code = 2 * code + (v > 0.5 * vin)
+    return code
+
+
+def ready_time(t, rdy, vin, t_ref, t_end):
+    """First time after t_ref at which RDY is above half of VIN and stays so until t_end."""
+    sel = (t >= t_ref) & (t <= t_end)
+    hi = rdy[sel] > 0.5 * vin[sel]
+    if not hi.any() or not hi[-1]:
+        raise MeasureError("RDY is not high at the end of the window")
+    lo = np.nonzero(~hi)[0]
+    return float(t[sel][lo[-1] + 1]) if lo.size else float(t_ref)
+
+
+def bench_enable(out):
+    p = "enable.dat"
+    tt = load_params("enable_times.txt")
+    tab = load_file(p)
+    t = column(tab, "time", p)
+    v = column(tab, "v(vout)", p)
+    vin = column(tab, "v(vin)", p)
+    t_en = tt["t_en"]
+    t_rdy = ready_time(t, column(tab, "v(rdy)", p), vin, t_en, tt["run1"])
+    t_set = settle_time(t, v, t_en, VOUT_NOM - BAND, VOUT_NOM + BAND, tt["run1"])
+    out("t_us", 1e6 * max(t_rdy - t_en, t_set))
+    v_run = mean_between(t, v, tt["run0"], tt["run1"])
+    out("vout_v", v_run)
+    out("trimmed_mv", 1e3 * (v_run - VOUT_NOM))
+    out("err_mv", 1e3 * (v_run - VOUT_NOM))
+    out("iq_ua", 1e6 * mean_between(t, column(tab, "ivin", p), tt["run0"], tt["run1"]))
+    out("code", code_at(tab, t, tt["run1"], p))
+    out("untrimmed_mv", 1e3 * (mean_between(t, v, tt["byp0"], tt["byp1"]) - VOUT_NOM))
+    for a, b in (("load0", "load1"), ("vstep0", "vstep1"), ("end0", "end1")):
+        out("err_mv", 1e3 * (mean_between(t, v, tt[a], tt[b]) - VOUT_NOM))
+
+
+def bench_power_up(out):
+    """VIN ramps 0 -> vdd in t_ramp from t0 with EN high; then EN-low pulses, each followed by a
+    recalibration. t_us from t_ref = t0 + t_ramp*1.15/vdd (review R9); t_pulse_us from each EN
+    rise. Each needs RDY high and VOUT inside the band for good by the end of its window."""
+    p = "power_up.dat"
+    tt = load_params("power_up_times.txt")
+    tab = load_file(p)
+    t = column(tab, "time", p)
+    v = column(tab, "v(vout)", p)
+    vin = column(tab, "v(vin)", p)
+    rdy = column(tab, "v(rdy)", p)
+    t_ref = tt["t0"] + tt["t_ramp"] * 1.15 / tt["vdd"]
+    t_rdy = ready_time(t, rdy, vin, t_ref, tt["w0"])
+    t_set = settle_time(t, v, t_ref, VOUT_NOM - BAND, VOUT_NOM + BAND, tt["w0"])
+    out("t_us", 1e6 * max(t_rdy - t_ref, t_set))
+    k = 1
+    while f"en{k}" in tt:
+        t_en, t_w = tt[f"en{k}"], tt[f"w{k}"]
+        t_rdy = ready_time(t, rdy, vin, t_en, t_w)
+        t_set = settle_time(t, v, t_en, VOUT_NOM - BAND, VOUT_NOM + BAND, t_w)
+        out("t_pulse_us", 1e6 * max(t_rdy - t_en, t_set))
+        k += 1
+    if k == 1:
+        raise MeasureError("power_up_times.txt: no EN-low pulse")
+
+
+load_file = load
+
+BENCHES = {"enable": bench_enable, "power_up": bench_power_up, "loop": bench_loop, "psrr": bench_psrr, "dc": bench_dc, "step": bench_step,
+           "trim": bench_trim}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: measure.py {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    # signoff starts a post in the project's root and names the run folder in SIGNOFF_DIR
+    run_dir = os.environ.get("SIGNOFF_DIR")
+    if run_dir:
+        os.chdir(run_dir)
+    lines = []
+
+    def out(name, value):
+        lines.append(f"{name.strip()} = {value:.6g}")
+
+    try:
+        BENCHES[argv[1]](out)
+    except MeasureError as e:
+        print(f"measure.py {argv[1]}: {e}", file=sys.stderr)
+        return 1
+    for ln in lines:
+        print(ln)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

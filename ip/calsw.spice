@@ -1,0 +1,51 @@
+* calsw: calibration switches of soktrimldo.
+*
+* inn <- vref while cal = 1 (amplifier inputs shorted: it sees only its offset),
+* inn <- fb   while cal = 0 (loop closed). inn is a MOS gate: no DC current flows.
+* ng  <- VIN  while cal = 1 or en = 0, so the pass device is off during the search
+*             and, through the en branch, without any clock when EN is low.
+*
+* Each ng pull-up is a T-switch: two series PMOS sharing one gate, with a weak NMOS that
+* pulls their middle node to VSS when they are off. The PMOS next to ng then sits with its
+* gate at VIN and its source (ng, 0.35..1.0 V) below it, Vsg <= -0.3 V, so only junction
+* leakage reaches ng: 0.14 nA at ff_hot, where a single PMOS of the same on-resistance at
+* Vsg = 0 leaks 5..6 nA (any L from 0.13 to 1 um: the ratio Ion/Ioff of this device does
+* not improve with L). The middle-node NMOS shares the PMOS gate, so the T-switch needs no
+* inverted control: on the cal branch its gate is calb, on the en branch it is the EN pin.
+*
+* Ports: VIN VSS supplies; fb (divider tap) and vref (0.5 V, via 10 kohm) inputs; inn the
+* amplifier's inverting gate; cal/calb CMOS levels from kit cells; ng the pass gate; en the
+* EN pin level (1 kohm, 100 ns edges: it needs no buffer, it drives gates only).
+
+.subckt calsw VIN VSS fb vref inn cal calb ng en
+
+* --- inn selection: transmission gates, both 0.5 V signals. NMOS carries the on-state
+* (Vgs 0.65..0.8 V, about 5 kohm with the PMOS beside it); the PMOS half (Vsg ~0.5 V) adds
+* the opposite charge at the cal edge so the injection into inn partly cancels.
+* L = 0.25 um on the NMOS: in calibration fb may sit at 0 V, and the off fb-switch then
+* leaks from inn through the on vref-switch; 0.25 um keeps that below 1 nA at ff_hot.
+XNr inn cal  vref VSS sg13_lv_nmos w=0.5u l=0.25u
+XPr inn calb vref VIN sg13_lv_pmos w=1u   l=0.13u
+XNf inn calb fb   VSS sg13_lv_nmos w=0.5u l=0.25u
+XPf inn cal  fb   VIN sg13_lv_pmos w=1u   l=0.13u
+
+* --- ng pull-up, cal branch (on while calb = 0). 2 x 20 um / 0.13 um in series:
+* about 230 ohm at ss_cold, so a 50 uA sink from the second stage drops < 15 mV.
+* Four fingers each keep the drain on ng short (its junction and overlap add about 20 fF
+* to a pass gate of picofarads).
+XPc1 mc calb VIN VIN sg13_lv_pmos w=20u l=0.13u ng=4
+XPc2 ng calb mc  VIN sg13_lv_pmos w=20u l=0.13u ng=4
+* weak, long: holds mc at VSS against the upper PMOS's leakage (tens of nA at ff_hot)
+* and limits the brief ng discharge while calb rises through both thresholds.
+XNc  mc calb VSS VSS sg13_lv_nmos w=0.3u l=1u
+
+* --- ng pull-up, EN branch (on while en = 0): the same T-switch on the EN pin level.
+XPe1 me en VIN VIN sg13_lv_pmos w=20u l=0.13u ng=4
+XPe2 ng en me  VIN sg13_lv_pmos w=20u l=0.13u ng=4
+XNe  me en VSS VSS sg13_lv_nmos w=0.3u l=1u
+
+* wire loads (estimates) on the internal nets
+XCwc mc VSS cparasitic c=3f
+XCwe me VSS cparasitic c=3f
+
+.ends calsw

@@ -1,0 +1,52 @@
+* ea: two-stage error amplifier of soktrimldo.
+* Stage 1: PMOS pair (inp = VREF, inn = fb) into an NMOS mirror; n1 is its high-impedance output,
+* n1d the mirror diode. Its gain is set by a current ratio, not by ro: Mr injects Ir into n1d and its
+* twin Mcg takes its source current from n1, so n1 sees 1/gm(Mcg) = n*UT/Ir and
+* A1 = gm1/gm(Mcg) ~ (It/2)/Ir ~ 25 at every corner (Ir and It come from the same PTAT bias).
+* Stage 2: NMOS common source (gate n1) sinks from the pass gate ng against a constant pull-up Ic.
+* Class-AB drive (review R1): the sink is exponential in n1 (subthreshold), and Mcg doubles as a
+* current comparator: when n1 falls about 40 mV below rest, Mcg takes more than Iy, node y collapses
+* and Pu pulls ng up with several uA. At rest y sits near VIN and Pu is off, so the small-signal
+* gm2 is the common source's alone. ssb low (soft start, RELEASE only) opens Msw: the sink is then
+* limited to Mlim's 1 uA.
+* Bias: vbp unit PMOS w=2u l=2u = 100 nA at tt; vbn unit NMOS w=1u l=2u = 100 nA at tt.
+.subckt ea VIN VSS inp inn vbp vbn ssb n1 n1d ng
+* -- stage 1
+* tail: 4 units = 0.4 uA; W/L 4 keeps VSD,sat ~0.1 V, below the 0.25 V left at ss_cold, 1.15 V
+XMt   s   vbp VIN VIN sg13_lv_pmos w=2u l=2u m=4
+* pair: W/L 15, 15 um^2 each (R7: weak inversion at 0.2 uA, so the trim step follows n*UT/gm;
+* sigma(Vos) ~2 mV); bulk on its own well at s removes body effect at the low-headroom corner
+XMp1  n1d inp s   s   sg13_lv_pmos w=15u l=1u ng=3
+XMp2  n1  inn s   s   sg13_lv_pmos w=15u l=1u ng=3
+* mirror: 10 um^2 each for matching, L=2.5u for output resistance well above 1/gm(Mcg)
+XMn1  n1d n1d VSS VSS sg13_lv_nmos w=4u l=2.5u
+XMn2  n1  n1d VSS VSS sg13_lv_nmos w=4u l=2.5u
+* gain-setting pair: Ir = 8 nA (W/L 0.08 of the 100 nA unit) through Mr into n1d; Mcg, its twin,
+* carries Ir from n1 at balance, so both mirror sides see the same extra current (no offset)
+XMir  vb  vbp VIN VIN sg13_lv_pmos w=0.4u l=5u
+XMr   vb  vb  n1d VSS sg13_lv_nmos w=1u l=2u
+XMcg  y   vb  n1  VSS sg13_lv_nmos w=1u l=2u
+* -- stage 2
+* Iy = 3*Ir = 24 nA holds y high at rest (Mcg takes only Ir): Pu trips when Mcg current passes 3*Ir
+XMiy  y   vbp VIN VIN sg13_lv_pmos w=1.2u l=5u
+* Pu: class-AB pull-up, ~5 uA at ss_cold with y near n1 (Vsg ~0.9 V), off at rest
+XMpu  ng  y   VIN VIN sg13_lv_pmos w=4u l=0.5u m=2
+* Ic: constant pull-up ~80 nA (W/L 0.8); the sink balances it, so f_u = beta*A1*gm2/(2*pi*Cc)
+* with gm2 = Ic/(n*UT): set for f_u ~100 kHz at tt, which gives >= 36 dB of loop gain at 1 kHz for
+* the supply-rejection row (19 nA, the first cut, gave 30 kHz and 30 dB)
+XMic  ng  vbp VIN VIN sg13_lv_pmos w=4u l=5u
+* common source: same L as the mirror, W for ~80 nA at the mirror diode's voltage (less for DIBL at
+* its higher VDS), so n1 rests within ~10 mV of n1d; peak sink >5 uA as n1 rises towards 0.8 V
+XMcs  ng  n1  ns  VSS sg13_lv_nmos w=1.8u l=2.5u
+* soft-start: Msw shorts the limiter in regulation; with ssb low the sink is Mlim's 10 units (1 uA)
+XMsw  ns  ssb VSS VSS sg13_lv_nmos w=2u l=0.13u
+XMlim ns  vbn VSS VSS sg13_lv_nmos w=1u l=2u m=10
+* -- estimated wire loads
+XCw1 n1  VSS cparasitic c=8f
+XCw2 n1d VSS cparasitic c=5f
+XCw3 s   VSS cparasitic c=4f
+XCw4 vb  VSS cparasitic c=2f
+XCw5 y   VSS cparasitic c=3f
+XCw6 ng  VSS cparasitic c=20f
+XCw7 ns  VSS cparasitic c=2f
+.ends ea

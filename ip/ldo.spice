@@ -1,0 +1,14 @@
+* ldo: the analog top of soktrimldo, every analog block, with the calibration logic's signals as
+* ports (the product top soktrimldo.spice drives them from the logic through kit cells).
+* inn_sw is the calibration switch's output and inn the amplifier's input: soktrimldo joins them;
+* the loop bench puts its series injection between them (a MOS gate, so the break is exact).
+.subckt ldo VIN VSS VOUT VREF EN inn_sw inn cal calb ssb lat_en lat_clk
++ t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 bok vok dec decb
+Xbias  VIN VSS EN vbp vbn bok bias
+Xvg    VIN VSS VREF cal vbn vok vgood
+Xcore  VIN VSS VOUT VREF inn fb ng n1 n1d vbp vbn ssb t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 core
+Xsw    VIN VSS fb VREF inn_sw cal calb ng EN calsw
+Xlat   VIN VSS n1 n1d lat_clk lat_en dec decb latch
+Xpass  VIN ng VOUT VSS vbn pass
+Xcout  VOUT VSS cout
+.ends ldo

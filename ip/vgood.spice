@@ -1,0 +1,65 @@
+* vgood: VIN-good comparator, powered only while en is high (the logic's cal)
+*
+* A VIN tap of rhigh units is compared with VREF (0.5 V, gates only):
+*   rising trip   VIN = VREF*(Rt + Rb1)/Rb1             = 0.5*22/10       = 1.100 V
+*   falling trip  VIN = VREF*(Rt + Rb1 + Rb2)/(Rb1+Rb2) ~ 0.5*22.4/10.4   ~ 1.077 V
+* Rt and Rb1 are 12 and 10 identical units, so the rising trip is a ratio of like resistors and
+* holds at every corner; the comparator's offset (sigma ~2 mV at its input, x2.2 at VIN) and the
+* hysteresis piece Rb2 are the rest. Rb2 is shorted by Mh while VIN is not good (o2 high).
+* Comparator: NMOS pair (inputs at 0.5 V) with a PMOS mirror load, tail from vbn; a PMOS
+* common-source second stage with a vbn sink; an inverter gives vok (high = VIN good).
+* en low: divider, tail and sink opened (zero current), o2 pulled to VIN, so vok is low.
+* Current at tt, 1.2 V: divider ~125 nA + tail ~30 nA + second stage ~15 nA.
+.subckt vgood VIN VSS VREF en vbn vok
+
+* ---- divider: 22 rhigh units of ~0.44 Mohm (tt) + hysteresis piece
+XRt1  VIN  t1  VSS rhigh w=0.5u l=13u b=9            ; Rt = 12 units
+XRt2  t1   t2  VSS rhigh w=0.5u l=13u b=9
+XRt3  t2   t3  VSS rhigh w=0.5u l=13u b=9
+XRt4  t3   t4  VSS rhigh w=0.5u l=13u b=9
+XRt5  t4   t5  VSS rhigh w=0.5u l=13u b=9
+XRt6  t5   t6  VSS rhigh w=0.5u l=13u b=9
+XRt7  t6   t7  VSS rhigh w=0.5u l=13u b=9
+XRt8  t7   t8  VSS rhigh w=0.5u l=13u b=9
+XRt9  t8   t9  VSS rhigh w=0.5u l=13u b=9
+XRt10 t9   t10 VSS rhigh w=0.5u l=13u b=9
+XRt11 t10  t11 VSS rhigh w=0.5u l=13u b=9
+XRt12 t11  tap VSS rhigh w=0.5u l=13u b=9
+XRb1  tap  b1  VSS rhigh w=0.5u l=13u b=9            ; Rb1 = 10 units: Rt/Rb1 = 1.2
+XRb2  b1   b2  VSS rhigh w=0.5u l=13u b=9
+XRb3  b2   b3  VSS rhigh w=0.5u l=13u b=9
+XRb4  b3   b4  VSS rhigh w=0.5u l=13u b=9
+XRb5  b4   b5  VSS rhigh w=0.5u l=13u b=9
+XRb6  b5   b6  VSS rhigh w=0.5u l=13u b=9
+XRb7  b6   b7  VSS rhigh w=0.5u l=13u b=9
+XRb8  b7   b8  VSS rhigh w=0.5u l=13u b=9
+XRb9  b8   b9  VSS rhigh w=0.5u l=13u b=9
+XRb10 b9   nh  VSS rhigh w=0.5u l=13u b=9
+XRh   nh   nb  VSS rhigh w=0.5u l=13u b=3            ; Rb2 ~ 0.4 unit: ~23 mV of hysteresis at VIN
+XMh   nh   o2  nb  VSS sg13_lv_nmos w=0.3u l=0.13u   ; shorts Rb2 while VIN is not good
+XMen  nb   en  VSS VSS sg13_lv_nmos w=0.5u l=0.13u   ; divider off while en is low
+
+* ---- first stage: NMOS pair, PMOS mirror, tail from vbn
+XMa   d1   tap cs  VSS sg13_lv_nmos w=4u l=2u        ; 8 um2 each: sigma(offset) ~2 mV
+XMb   o1   VREF cs VSS sg13_lv_nmos w=4u l=2u
+XMla  d1   d1  VIN VIN sg13_lv_pmos w=2u l=2u        ; mirror load, unit size
+XMlb  o1   d1  VIN VIN sg13_lv_pmos w=2u l=2u
+XMt   cs   vbn te  VSS sg13_lv_nmos w=1u l=6u        ; tail ~30 nA (about Ib/3)
+XMte  te   en  VSS VSS sg13_lv_nmos w=0.5u l=0.13u   ; tail off while en is low
+
+* ---- second stage and output
+XMs   o2   o1  VIN VIN sg13_lv_pmos w=1u l=1u        ; o1 high (VIN good) turns it off
+XMcs  o2   vbn ce  VSS sg13_lv_nmos w=0.5u l=6u      ; sink ~15 nA: o2 low when VIN is good
+XMce  ce   en  VSS VSS sg13_lv_nmos w=0.5u l=0.13u   ; sink off while en is low
+XMpu  o2   en  VIN VIN sg13_lv_pmos w=0.3u l=0.13u   ; en low: o2 high, vok low
+XMop  vok  o2  VIN VIN sg13_lv_pmos w=0.3u l=1u      ; output inverter, long devices: little through
+XMon  vok  o2  VSS VSS sg13_lv_nmos w=0.15u l=1u     ;   current while o2 crosses mid-rail
+
+* ---- estimated wire loads
+XCw1 tap VSS cparasitic c=3f
+XCw2 cs  VSS cparasitic c=2f
+XCw3 d1  VSS cparasitic c=2f
+XCw4 o1  VSS cparasitic c=2f
+XCw5 o2  VSS cparasitic c=2f
+XCw6 vok VSS cparasitic c=3f
+.ends vgood

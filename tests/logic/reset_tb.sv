@@ -1,0 +1,85 @@
+// reset_tb: the calibration logic starts from unknown (X) and must reach a known state on
+// reset alone (design review R10). Run by tests/logic/reset_test.sh under Icarus, which
+// starts every flop and every undriven input at X (Verilator would start them at 0).
+//
+// Checks, each right after a reset is asserted:
+//   1  EN low, every other input still X, no clock edge yet (asynchronous assertion)
+//   2  the same after five clocks with EN low and the other inputs known
+//   3  bok low in the middle of the search (EN high)
+//   4  EN low in RELEASE
+// At each check every output bit must be 0 or 1, and equal to its reset value.
+//
+// Prints
+//   unknown_outputs = N     output bits (of 17) found unknown at any check
+//   wrong_reset_values = N  output bits found known but not at their reset value
+// and a line per offending check.
+
+`timescale 1ns / 1ps
+
+module reset_tb;
+
+  // No initial values: every input starts at X.
+  logic clk, en, bok, vok, dec, byp;
+
+  logic [5:0] trim, code;
+  logic       cal, ss, lat_en, lat_clk, rdy;
+
+  sar dut (
+    .clk(clk), .en(en), .bok(bok), .vok(vok), .dec(dec), .byp(byp),
+    .trim(trim), .code(code), .cal(cal), .ss(ss), .lat_en(lat_en), .lat_clk(lat_clk), .rdy(rdy)
+  );
+
+  // {trim, code, cal, ss, lat_en, lat_clk, rdy} and its reset value
+  wire  [16:0] outs      = {trim, code, cal, ss, lat_en, lat_clk, rdy};
+  localparam logic [16:0] RESET_OUTS = {6'b100000, 6'b100000, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0};
+
+  logic [16:0] unknown_mask = '0;
+  logic [16:0] wrong_mask   = '0;
+
+  task automatic check(input string what);
+    logic [16:0] unk, wrong;
+    for (int i = 0; i < 17; i++) begin
+      unk[i]   = (outs[i] !== 1'b0) && (outs[i] !== 1'b1);
+      wrong[i] = !unk[i] && (outs[i] !== RESET_OUTS[i]);
+    end
+    unknown_mask = unknown_mask | unk;
+    wrong_mask   = wrong_mask | wrong;
+    if (unk != 0 || wrong != 0)
+      $display("check '%s' at %0t ns: outputs %b, unknown bits %b, wrong bits %b",
+               what, $time, outs, unk, wrong);
+  endtask
+
+  task automatic clocks(input int n);
+    repeat (n) begin
+      #500 clk = 1'b1;
+      #500 clk = 1'b0;
+    end
+  endtask
+
+  initial begin
+    #50  en = 1'b0;                      // reset asserted; clk, bok, vok, dec, byp still X
+    #50  check("EN low from X, no clock");
+
+    byp = 1'b0; bok = 1'b1; vok = 1'b0; dec = 1'b0; clk = 1'b0;
+    clocks(5);
+    check("EN low, five clocks");
+
+    // leave reset and run into the search: 2 reset flops, OFF, WAIT (12 + vok sync), SEARCH
+    en = 1'b1; vok = 1'b1;
+    clocks(2 + 1 + 2 + 12 + 7);
+    if (lat_en !== 1'b1) $display("note: the search had not started when bok fell");
+    #100 bok = 1'b0;
+    #10  check("bok low mid-search");
+
+    bok = 1'b1;
+    clocks(2 + 1 + 2 + 12 + 18 + 3);
+    if (ss !== 1'b1) $display("note: RELEASE had not started when EN fell");
+    #100 en = 1'b0;
+    #10  check("EN low in RELEASE");
+
+    $display("unknown_outputs = %0d", $countones(unknown_mask));
+    $display("wrong_reset_values = %0d", $countones(wrong_mask));
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,265 @@
+"""Tests of benches/measure.py: known answers (tight enough to catch a factor of 2 or a swapped
+sign or edge), unequal values in both orders where a figure picks one, and missing or garbled
+input, which must fail."""
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import measure as m  # noqa: E402
+
+MEASURE = os.path.join(ROOT, "benches", "measure.py")
+
+
+def write_tran(path, t, cols):
+    with open(path, "w") as f:
+        f.write(" time " + " ".join(cols) + "\n")
+        for i in range(len(t)):
+            f.write(f" {t[i]:.12e} " + " ".join(f"{cols[c][i]:.12e}" for c in cols) + "\n")
+
+
+def write_ac(path, f, cols):
+    with open(path, "w") as fh:
+        fh.write(" frequency " + " ".join(f"{c} {c}" for c in cols) + "\n")
+        for i in range(len(f)):
+            fh.write(f" {f[i]:.12e} " + " ".join(
+                f"{cols[c][i].real:.12e} {cols[c][i].imag:.12e}" for c in cols) + "\n")
+
+
+def run(bench, cwd):
+    p = subprocess.run([sys.executable, MEASURE, bench], cwd=cwd, capture_output=True, text=True)
+    figs = {}
+    for ln in p.stdout.splitlines():
+        k, v = ln.split(" = ")
+        figs.setdefault(k, []).append(float(v))
+    return p.returncode, figs, p.stderr
+
+
+# ------------------------------------------------------------ load
+
+def test_load_missing(tmp_path):
+    with pytest.raises(m.MeasureError):
+        m.load(str(tmp_path / "none.dat"))
+
+
+def test_load_garbled(tmp_path):
+    p = tmp_path / "g.dat"
+    p.write_text(" time v(a)\n 0 1\n 1e-6 abc\n 2e-6 1\n")
+    with pytest.raises(m.MeasureError):
+        m.load(str(p))
+
+
+def test_load_short_row(tmp_path):
+    p = tmp_path / "g.dat"
+    p.write_text(" time v(a)\n 0 1\n 1e-6\n 2e-6 1\n")
+    with pytest.raises(m.MeasureError):
+        m.load(str(p))
+
+
+def test_load_time_not_rising(tmp_path):
+    p = tmp_path / "g.dat"
+    p.write_text(" time v(a)\n 0 1\n 2e-6 1\n 1e-6 1\n")
+    with pytest.raises(m.MeasureError):
+        m.load(str(p))
+
+
+def test_load_ac_pairs(tmp_path):
+    p = tmp_path / "a.dat"
+    write_ac(str(p), [1.0, 10.0], {"v(x)": np.array([1 + 2j, 3 - 4j])})
+    tab = m.load(str(p))
+    assert tab["v(x)"][1] == 3 - 4j
+
+
+# ------------------------------------------------------------ small signal
+
+def two_pole(f, fu0, fp):
+    """Integrator with unity gain at fu0 times a pole at fp (gain 1e4 flat below 1 Hz)."""
+    s = 1j * f
+    return (fu0 / s) / (1 + s / fp) / (1 + 1e-4 * fu0 / s)
+
+
+def test_crossover_known_pm():
+    f = np.logspace(0, 8, 801)
+    # with fp = fu0: |T| = 1 at fu0*0.786, pm = 90 - atan(0.786) = 51.8 deg
+    fu, pm = m.crossover(f, two_pole(f, 1e5, 1e5))
+    x = math.sqrt((math.sqrt(5) - 1) / 2)
+    assert fu == pytest.approx(1e5 * x, rel=0.01)
+    assert pm == pytest.approx(90 - math.degrees(math.atan(x)), abs=0.5)
+
+
+def test_crossover_single_pole_is_90():
+    f = np.logspace(0, 8, 801)
+    fu, pm = m.crossover(f, two_pole(f, 2e5, 1e12))
+    assert fu == pytest.approx(2e5, rel=0.01)
+    assert pm == pytest.approx(90, abs=0.5)
+
+
+def test_crossover_sign_swap_is_caught():
+    f = np.logspace(0, 8, 801)
+    _, pm = m.crossover(f, -two_pole(f, 1e5, 1e12))
+    assert abs(pm - 90) > 100  # positive feedback does not read as 90 deg
+
+
+def test_crossover_never_crosses():
+    f = np.logspace(0, 3, 31)
+    with pytest.raises(m.MeasureError):
+        m.crossover(f, two_pole(f, 1e6, 1e12))
+
+
+def test_gain_db_at():
+    f = np.logspace(1, 5, 41)
+    h = 100.0 / (1 + 1j * f / 1e4)
+    assert m.gain_db_at(f, h, 1e3) == pytest.approx(20 * math.log10(100 / math.hypot(1, 0.1)), abs=0.01)
+    with pytest.raises(m.MeasureError):
+        m.gain_db_at(f, h, 1e6)
+
+
+# ------------------------------------------------------------ transient
+
+def test_settle_known_entry_from_above_and_below():
+    t = np.linspace(0, 100e-6, 10001)
+    ref = 10e-6
+    down = 1.0 + 0.2 * np.exp(-np.maximum(t - ref, 0) / 5e-6)   # enters 1.015 at 5u*ln(0.2/0.015)
+    up = 1.0 - 0.2 * np.exp(-np.maximum(t - ref, 0) / 5e-6)
+    want = 5e-6 * math.log(0.2 / 0.015)
+    assert m.settle_time(t, down, ref, 0.985, 1.015) == pytest.approx(want, rel=0.002)
+    assert m.settle_time(t, up, ref, 0.985, 1.015) == pytest.approx(want, rel=0.002)
+
+
+def test_settle_already_inside_is_zero():
+    t = np.linspace(0, 10e-6, 101)
+    assert m.settle_time(t, np.full_like(t, 1.001), 1e-6, 0.985, 1.015) == 0.0
+
+
+def test_settle_counts_the_last_entry():
+    t = np.linspace(0, 100e-6, 1001)
+    y = np.where((t > 20e-6) & (t < 30e-6), 1.1, 1.0)   # leaves the band 20..30 us
+    got = m.settle_time(t, y, 5e-6, 0.985, 1.015)
+    assert got == pytest.approx(25e-6, abs=0.2e-6)
+
+
+def test_settle_never_fails():
+    t = np.linspace(0, 10e-6, 101)
+    with pytest.raises(m.MeasureError):
+        m.settle_time(t, np.full_like(t, 0.5), 1e-6, 0.985, 1.015)
+
+
+def test_extreme_dev_both_signs():
+    t = np.linspace(0, 10e-6, 101)
+    y = 1.0 - 0.08 * np.exp(-((t - 5e-6) / 1e-6) ** 2) + 0.03 * np.exp(-((t - 8e-6) / 0.5e-6) ** 2)
+    assert m.extreme_dev(t, y, 0, 10e-6, 1.0, -1) == pytest.approx(0.08, abs=1e-3)
+    assert m.extreme_dev(t, y, 0, 10e-6, 1.0, +1) == pytest.approx(0.03, abs=1e-3)
+
+
+def test_mean_between_ramp():
+    t = np.linspace(0, 10e-6, 11)
+    y = t * 1e6          # 0..10
+    assert m.mean_between(t, y, 2e-6, 6e-6) == pytest.approx(4.0, abs=1e-9)
+    with pytest.raises(m.MeasureError):
+        m.mean_between(t, y, 2e-6, 20e-6)
+
+
+# ------------------------------------------------------------ benches, through the CLI
+
+def test_bench_trim_known_lsb(tmp_path):
+    v = 0.978 + 0.0007 * np.arange(64)
+    v[40] += 0.0003            # one wide step (1.0 mV), the next narrow (0.4 mV)
+    with open(tmp_path / "trim.dat", "w") as f:
+        f.write("code v(vout)\n")
+        for c in range(64):
+            f.write(f"{c} {v[c]:.9f}\n")
+    rc, figs, _ = run("trim", tmp_path)
+    assert rc == 0
+    assert figs["lsb_mv"][0] == pytest.approx(0.7, abs=1e-4)
+    assert figs["step_max_mv"][0] == pytest.approx(1.0, abs=1e-4)
+    assert figs["step_min_mv"][0] == pytest.approx(0.4, abs=1e-4)
+
+
+def test_bench_trim_falling_span_keeps_lsb_positive(tmp_path):
+    with open(tmp_path / "trim.dat", "w") as f:
+        f.write("code v(vout)\n")
+        for c in range(64):
+            f.write(f"{c} {1.022 - 0.0007 * c:.9f}\n")
+    rc, figs, _ = run("trim", tmp_path)
+    assert rc == 0 and figs["lsb_mv"][0] == pytest.approx(0.7, abs=1e-4)
+    assert figs["span_mv"][0] == pytest.approx(-44.1, abs=1e-3)
+
+
+def test_bench_trim_missing_codes_fail(tmp_path):
+    with open(tmp_path / "trim.dat", "w") as f:
+        f.write("code v(vout)\n")
+        for c in range(60):
+            f.write(f"{c} 1.0\n")
+    rc, figs, _ = run("trim", tmp_path)
+    assert rc != 0 and not figs
+
+
+@pytest.mark.parametrize("v0,v2", [(1.0021, 0.9990), (0.9990, 1.0021)])
+def test_bench_dc_both_orders(tmp_path, v0, v2):
+    (tmp_path / "dc.txt").write_text(
+        f"vout_0 {v0}\nvout_2m {v2}\nvsd_2m 0.15\nvdsat_2m -0.12\nng_2m 0.6\n")
+    rc, figs, _ = run("dc", tmp_path)
+    assert rc == 0
+    assert figs["loadreg_mv"][0] == pytest.approx(3.1, abs=1e-6)
+    assert figs["pass_vsd_margin_mv"][0] == pytest.approx(30.0, abs=1e-6)
+
+
+def test_bench_dc_garbled_fails(tmp_path):
+    (tmp_path / "dc.txt").write_text("vout_0 1.0\nvout_2m\n")
+    rc, figs, _ = run("dc", tmp_path)
+    assert rc != 0 and not figs
+
+
+def test_bench_step_known(tmp_path):
+    t = np.linspace(0, 140e-6, 14001)
+    v = np.full_like(t, 1.0)
+    v -= 0.12 * np.exp(-((t - 25e-6) / 1e-6) ** 2)              # 120 mV dip after t_up
+    rel = np.maximum(t - 60e-6, 0)
+    v += np.where(t > 60e-6, 0.05 * np.exp(-rel / 4e-6) * np.minimum(rel / 0.5e-6, 1), 0)
+    write_tran(str(tmp_path / "step.dat"), t, {"v(vout)": v})
+    (tmp_path / "step_times.txt").write_text("t_up 20e-6\nt_dn 60e-6\nt_end 140e-6\n")
+    rc, figs, err = run("step", tmp_path)
+    assert rc == 0, err
+    assert figs["undershoot_mv"][0] == pytest.approx(120, abs=0.5)
+    assert figs["overshoot_mv"][0] == pytest.approx(50 * math.exp(-0.5 / 4), abs=1.0)
+    assert figs["recover_us"][0] == pytest.approx(4 * math.log(0.05 / 0.015), abs=0.1)
+
+
+def test_bench_step_missing_times_fail(tmp_path):
+    t = np.linspace(0, 140e-6, 101)
+    write_tran(str(tmp_path / "step.dat"), t, {"v(vout)": np.ones_like(t)})
+    rc, figs, _ = run("step", tmp_path)
+    assert rc != 0 and not figs
+
+
+def test_bench_loop_and_psrr(tmp_path):
+    f = np.logspace(1, 8, 141)
+    for load in m.LOADS:
+        lg = two_pole(f, 1e5, 1e5)
+        vinn = np.ones_like(f, dtype=complex)
+        write_ac(str(tmp_path / f"loop_{load}.dat"), f, {"v(inn)": vinn, "v(inn_sw)": -lg})
+    rc, figs, err = run("loop", tmp_path)
+    assert rc == 0, err
+    assert len(figs["pm_deg"]) == 6
+    assert figs["pm_deg"][0] == pytest.approx(51.8, abs=0.5)
+    h = 0.01 / (1 + 1j * f / 1e5)   # -40 dB
+    write_ac(str(tmp_path / "psrr.dat"), f, {"v(vin)": np.ones_like(f, dtype=complex), "v(vout)": h})
+    rc, figs, err = run("psrr", tmp_path)
+    assert rc == 0, err
+    assert figs["psrr_db"][0] == pytest.approx(40.0, abs=0.01)
+
+
+def test_bench_loop_missing_load_fails(tmp_path):
+    rc, figs, _ = run("loop", tmp_path)
+    assert rc != 0 and not figs
+
+
+def test_unknown_bench_fails(tmp_path):
+    rc, _, _ = run("nosuch", tmp_path)
+    assert rc != 0
