@@ -23,6 +23,7 @@ Vbyp vby 0 pwl(0 0 122u 0 122.1u {vdd} 137u {vdd} 137.1u 0)
 Rbyp vby byp 1k
 Iload vout 0 pwl(0 0 140u 0 141u 2m 182u 2m 183u 0)
 Xdut vin 0 vout vref clk en byp rdy soktrimldo
+.include $ROOT/ip/sar_logic.spice
 .include $ROOT/ip/core.spice
 .include $ROOT/ip/ldo.spice
 .include $ROOT/ip/soktrimldo.spice

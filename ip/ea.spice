@@ -6,7 +6,8 @@
 * Stage 2: NMOS common source (gate n1) sinks from the pass gate ng against a constant pull-up Ic.
 * Class-AB drive (review R1): the sink is exponential in n1 (subthreshold), and Mcg doubles as a
 * current comparator: when n1 falls about 40 mV below rest, Mcg takes more than Iy, node y collapses
-* and Pu pulls ng up with several uA. At rest y sits near VIN and Pu is off, so the small-signal
+* and Pu pulls ng up with several uA (to VIN - 0.2 V at most, through the clamp diode Mpd).
+* At rest y sits near VIN and Pu is off, so the small-signal
 * gm2 is the common source's alone. ssb low (soft start, RELEASE only) opens Msw: the sink is then
 * limited to Mlim's 1 uA.
 * Bias: vbp unit PMOS w=2u l=2u = 100 nA at tt; vbn unit NMOS w=1u l=2u = 100 nA at tt.
@@ -29,8 +30,13 @@ XMcg  y   vb  n1  VSS sg13_lv_nmos w=1u l=2u
 * -- stage 2
 * Iy = 3*Ir = 24 nA holds y high at rest (Mcg takes only Ir): Pu trips when Mcg current passes 3*Ir
 XMiy  y   vbp VIN VIN sg13_lv_pmos w=1.2u l=5u
-* Pu: class-AB pull-up, ~5 uA at ss_cold with y near n1 (Vsg ~0.9 V), off at rest
-XMpu  ng  y   VIN VIN sg13_lv_pmos w=4u l=0.5u m=2
+* Pu: class-AB pull-up, off at rest. Its source sits one diode below VIN (Mpd), so it can lift ng
+* only to about VIN - 0.2 V, where the pass still carries a few uA: the first cut (8 um / 0.5 um
+* straight from VIN) drove ng to VIN, switched the pass fully off, and at light load VOUT then
+* fell 60 mV before the sink could bring ng back; that, repeated, was a limit cycle (design notes)
+XMpu  ng  y   px  VIN sg13_lv_pmos w=1u l=0.5u
+* Mpd: the clamp diode, wide and short so its drop stays ~0.2-0.35 V over the pull-up's range
+XMpd  px  px  VIN VIN sg13_lv_pmos w=10u l=0.2u ng=2
 * Ic: constant pull-up ~80 nA (W/L 0.8); the sink balances it, so f_u = beta*A1*gm2/(2*pi*Cc)
 * with gm2 = Ic/(n*UT): set for f_u ~100 kHz at tt, which gives >= 36 dB of loop gain at 1 kHz for
 * the supply-rejection row (19 nA, the first cut, gave 30 kHz and 30 dB)
@@ -49,4 +55,5 @@ XCw4 vb  VSS cparasitic c=2f
 XCw5 y   VSS cparasitic c=3f
 XCw6 ng  VSS cparasitic c=20f
 XCw7 ns  VSS cparasitic c=2f
+XCw8 px  VSS cparasitic c=2f
 .ends ea
