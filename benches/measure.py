@@ -231,12 +231,12 @@ VOUT_NOM = 1.000
 BAND = 0.015
 
 
-def code_at(tab, t, t0, path):
-    """The found code from the logic's read-back lines c5..c0 (kit-cell levels) at t0."""
+def code_at(tab, t, t0, path, pins="v(xdut.c{k})"):
+    """A 6-bit code from logic-level lines (the read-back c5..c0 by default) at t0."""
     vin = value_at(t, column(tab, "v(vin)", path), t0)
     code = 0
     for k in range(5, -1, -1):
-        v = value_at(t, column(tab, f"v(xdut.c{k})", path), t0)
+        v = value_at(t, column(tab, pins.format(k=k), path), t0)
         if 0.25 * vin < v < 0.75 * vin:
             raise MeasureError(f"{path}: code bit {k} at {v:.3f} V is not a logic level")
         code = 2 * code + (v > 0.5 * vin)
@@ -301,10 +301,40 @@ def bench_power_up(out):
         raise MeasureError("power_up_times.txt: no EN-low pulse")
 
 
+def bench_hold(out):
+    """hold_1.dat: calibration at 0 C; hold_2.dat: at 85 C with the 0 C code forced from t_frc;
+    hold_3.dat: at 0 C with the 85 C code forced. err_mv in four windows of trans 2 and 3."""
+    tt = load_params("hold_times.txt")
+    tabs = []
+    for k in (1, 2, 3):
+        p = f"hold_{k}.dat"
+        tab = load_file(p)
+        tabs.append((p, tab, column(tab, "time", p)))
+    found = []
+    for p, tab, t in tabs:
+        found.append(code_at(tab, t, tt["t_read"], p))
+    out("code_cold", found[0])
+    out("code_hot", found[1])
+    out("code_cold_again", found[2])
+    for (p, tab, t), want in ((tabs[1], found[0]), (tabs[2], found[1])):
+        vin = column(tab, "v(vin)", p)
+        for a in ("lo0", "lo2", "hi2", "hi0"):
+            t0, t1 = tt[a + "_0"], tt[a + "_1"]
+            if value_at(t, column(tab, "v(fen)", p), t0) < 0.5 * value_at(t, vin, t0):
+                raise MeasureError(f"{p}: the force input is low at {t0:g} s")
+            got = code_at(tab, t, t0, p, pins="v(f{k})")
+            if got != want:
+                raise MeasureError(f"{p}: applied code {got} is not the code found ({want})")
+            if value_at(t, column(tab, "v(rdy)", p), t1) < 0.5 * value_at(t, vin, t1):
+                raise MeasureError(f"{p}: RDY is low at {t1:g} s")
+            out("err_mv", 1e3 * (mean_between(t, column(tab, "v(vout)", p), t0, t1) - VOUT_NOM))
+        out("applied", want)
+
+
 load_file = load
 
 BENCHES = {"enable": bench_enable, "power_up": bench_power_up, "loop": bench_loop, "psrr": bench_psrr, "dc": bench_dc, "step": bench_step,
-           "trim": bench_trim}
+           "trim": bench_trim, "hold": bench_hold}
 
 
 def main(argv):

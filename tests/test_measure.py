@@ -263,3 +263,156 @@ def test_bench_loop_missing_load_fails(tmp_path):
 def test_unknown_bench_fails(tmp_path):
     rc, _, _ = run("nosuch", tmp_path)
     assert rc != 0
+
+
+# ------------------------------------------------------------ whole-circuit benches
+
+def _bits(code, vin, n):
+    return {f"v(xdut.c{k})": np.full(n, vin * ((code >> k) & 1)) for k in range(6)}
+
+
+def _enable_case(tmp_path, rdy_from=50e-6, code=26):
+    t = np.arange(0, 205.05e-6, 0.1e-6)
+    n = t.size
+    v = np.where(t < 30e-6, 0.0, np.minimum(1.0, (t - 30e-6) / 10e-6))
+    for a, b, lvl in ((40e-6, 122e-6, 1.002), (122e-6, 140e-6, 1.010), (140e-6, 162e-6, 0.995),
+                      (162e-6, 182e-6, 0.998), (182e-6, 206e-6, 1.004)):
+        v = np.where((t >= a) & (t < b), lvl, v)
+    vin = np.full(n, 1.2)
+    cols = {"v(vout)": v, "v(rdy)": np.where(t >= rdy_from, 1.2, 0.0), "v(vin)": vin,
+            "ivin": np.full(n, 6e-6)}
+    cols.update(_bits(code, 1.2, n))
+    write_tran(tmp_path / "enable.dat", t, cols)
+    (tmp_path / "enable_times.txt").write_text(
+        "t_en 5e-6\nrun0 110e-6\nrun1 120e-6\nbyp0 132e-6\nbyp1 137e-6\nload0 155e-6\n"
+        "load1 160e-6\nvstep0 175e-6\nvstep1 180e-6\nend0 200e-6\nend1 205e-6\n")
+
+
+def test_bench_enable_known(tmp_path):
+    _enable_case(tmp_path)
+    rc, f, err = run("enable", tmp_path)
+    assert rc == 0, err
+    assert f["t_us"][0] == pytest.approx(45.0, abs=0.2)      # RDY at 50 us, t_en 5 us
+    assert f["vout_v"][0] == pytest.approx(1.002, abs=1e-6)
+    assert f["trimmed_mv"][0] == pytest.approx(2.0, abs=1e-3)
+    assert f["untrimmed_mv"][0] == pytest.approx(10.0, abs=1e-3)
+    assert f["err_mv"] == pytest.approx([2.0, -5.0, -2.0, 4.0], abs=1e-3)
+    assert f["iq_ua"][0] == pytest.approx(6.0, rel=1e-6)
+    assert f["code"][0] == 26
+
+
+def test_bench_enable_settling_later_than_rdy(tmp_path):
+    # RDY at 20 us but VOUT inside the band only from 39.85 us: the later one counts
+    _enable_case(tmp_path, rdy_from=20e-6)
+    rc, f, err = run("enable", tmp_path)
+    assert rc == 0, err
+    assert f["t_us"][0] == pytest.approx(39.85 - 5.0, abs=0.2)
+
+
+def test_bench_enable_rdy_never_high_fails(tmp_path):
+    _enable_case(tmp_path, rdy_from=1.0)
+    rc, f, err = run("enable", tmp_path)
+    assert rc != 0 and "RDY" in err
+
+
+def test_bench_enable_mid_level_code_fails(tmp_path):
+    _enable_case(tmp_path)
+    p = tmp_path / "enable.dat"
+    lines = p.read_text().splitlines()
+    head = lines[0].split()
+    i = head.index("v(xdut.c3)")
+    out = [lines[0]]
+    for ln in lines[1:]:
+        w = ln.split()
+        w[i] = "6.0e-01"
+        out.append(" " + " ".join(w))
+    p.write_text("\n".join(out) + "\n")
+    rc, f, err = run("enable", tmp_path)
+    assert rc != 0 and "logic level" in err
+
+
+def test_bench_enable_missing_times_fail(tmp_path):
+    _enable_case(tmp_path)
+    (tmp_path / "enable_times.txt").unlink()
+    rc, f, err = run("enable", tmp_path)
+    assert rc != 0
+
+
+def _power_up_case(tmp_path, vdd):
+    t = np.arange(0, 200e-6, 0.1e-6)
+    n = t.size
+    vin = np.clip((t - 1e-6) / 20e-6, 0, 1) * vdd
+    v = np.where(t < 60e-6, 0.5, 1.0)
+    v = np.where((t >= 110e-6) & (t < 150e-6), 0.2, v)
+    rdy = np.where(((t >= 70e-6) & (t < 110e-6)) | (t >= 145e-6), vdd, 0.0)
+    write_tran(tmp_path / "power_up.dat", t, {"v(vout)": v, "v(rdy)": rdy, "v(vin)": vin})
+    (tmp_path / "power_up_times.txt").write_text(
+        f"t0 1e-6\nt_ramp 20e-6\nvdd {vdd}\nw0 100e-6\nen1 120e-6\nw1 199e-6\n")
+
+
+@pytest.mark.parametrize("vdd", [1.2, 1.3])
+def test_bench_power_up_known(tmp_path, vdd):
+    _power_up_case(tmp_path, vdd)
+    rc, f, err = run("power_up", tmp_path)
+    assert rc == 0, err
+    t_ref = 1.0 + 20.0 * 1.15 / vdd                     # the stimulus's instant, not a crossing
+    assert f["t_us"][0] == pytest.approx(70.0 - t_ref, abs=0.2)
+    assert f["t_pulse_us"][0] == pytest.approx(30.0, abs=0.2)   # VOUT back at 150 us, EN at 120
+
+
+def test_bench_power_up_no_pulse_fails(tmp_path):
+    _power_up_case(tmp_path, 1.2)
+    (tmp_path / "power_up_times.txt").write_text("t0 1e-6\nt_ramp 20e-6\nvdd 1.2\nw0 100e-6\n")
+    rc, f, err = run("power_up", tmp_path)
+    assert rc != 0 and "pulse" in err
+
+
+def _hold_case(tmp_path, cold=21, hot=25, applied2=None, rdy=True):
+    applied2 = cold if applied2 is None else applied2
+    plan = ((1, None, [1.0] * 4), (2, applied2, [1.004, 0.998, 1.001, 1.006]),
+            (3, hot, [0.996, 0.990, 0.993, 0.999]))
+    for k, app, lv in plan:
+        t = np.arange(0, 165.05e-6 if k > 1 else 100.05e-6, 0.1e-6)
+        n = t.size
+        v = np.full(n, 1.0)
+        for (a, b), x in zip(((110e-6, 115e-6), (125e-6, 130e-6), (140e-6, 145e-6),
+                              (160e-6, 165e-6)), lv):
+            v = np.where((t >= a - 3e-6) & (t <= b + 1e-6), x, v)
+        cols = {"v(vout)": v, "v(rdy)": np.full(n, 1.2 if rdy else 0.0), "v(vin)": np.full(n, 1.2),
+                "v(fen)": np.where(t >= 100e-6, 1.2, 0.0) if app is not None else np.zeros(n)}
+        for b in range(5, -1, -1):
+            cols[f"v(f{b})"] = np.full(n, 1.2 * (((app or 0) >> b) & 1))
+        found = (cold, hot, cold)[k - 1]
+        cols.update(_bits(found, 1.2, n))
+        write_tran(tmp_path / f"hold_{k}.dat", t, cols)
+    (tmp_path / "hold_times.txt").write_text(
+        "t_en 5e-6\nt_read 95e-6\nt_frc 100e-6\nlo0_0 110e-6\nlo0_1 115e-6\nlo2_0 125e-6\n"
+        "lo2_1 130e-6\nhi2_0 140e-6\nhi2_1 145e-6\nhi0_0 160e-6\nhi0_1 165e-6\n")
+
+
+def test_bench_hold_known(tmp_path):
+    _hold_case(tmp_path)
+    rc, f, err = run("hold", tmp_path)
+    assert rc == 0, err
+    assert f["code_cold"] == [21] and f["code_hot"] == [25] and f["code_cold_again"] == [21]
+    assert f["applied"] == [21, 25]
+    assert f["err_mv"] == pytest.approx([4, -2, 1, 6, -4, -10, -7, -1], abs=0.05)
+
+
+def test_bench_hold_wrong_applied_code_fails(tmp_path):
+    _hold_case(tmp_path, applied2=20)
+    rc, f, err = run("hold", tmp_path)
+    assert rc != 0 and "applied code" in err
+
+
+def test_bench_hold_rdy_low_fails(tmp_path):
+    _hold_case(tmp_path, rdy=False)
+    rc, f, err = run("hold", tmp_path)
+    assert rc != 0 and "RDY" in err
+
+
+def test_bench_hold_missing_file_fails(tmp_path):
+    _hold_case(tmp_path)
+    (tmp_path / "hold_3.dat").unlink()
+    rc, f, err = run("hold", tmp_path)
+    assert rc != 0
