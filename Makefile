@@ -1,4 +1,6 @@
-# soktrimldo: build and test targets (first cut: the calibration logic).
+# soktrimldo: build, run and test targets.
+#   make run    the whole circuit at typical (enable bench at tt, VIN 1.2 V): prints VOUT
+#   make test   measurement tests, logic lint and reset test, then `signoff run` (every row)
 
 SHELL := /bin/bash
 
@@ -6,7 +8,11 @@ RTL       := rtl/sar.sv
 COSIM_RTL := $(RTL) rtl/sar_cosim.sv
 VLNG_DIR  := build/vlnggen
 
-.PHONY: all cosim lint logic-reset clean
+.PHONY: all cosim lint logic-reset clean run test pytest venv
+
+SIGNOFF_CFG := signoff/soktrimldo.toml
+VENV        := build/venv
+PY          := $(VENV)/bin/python
 
 all: cosim
 
@@ -31,9 +37,37 @@ lint:
 	verilator --lint-only -Wall --top-module sar $(RTL)
 	verilator --lint-only -Wall --top-module sar_cosim $(COSIM_RTL)
 
-# Icarus reset test (design review R10): prints unknown_outputs = N.
+# Icarus reset test (design review R10): prints unknown_outputs = N; fails unless both counts are 0.
 logic-reset:
-	bash tests/logic/reset_test.sh
+	mkdir -p build/logic
+	bash tests/logic/reset_test.sh > build/logic/reset.out
+	cat build/logic/reset.out
+	grep -q '^unknown_outputs = 0$$' build/logic/reset.out
+	grep -q '^wrong_reset_values = 0$$' build/logic/reset.out
+
+# Python for the measurement tests: the system's NumPy, pytest from PyPI into build/venv.
+venv: $(VENV)/.ok
+
+$(VENV)/.ok:
+	python3 -m venv --system-site-packages $(VENV)
+	$(PY) -m pip install -q pytest
+	touch $@
+
+pytest: venv
+	$(PY) -m pytest -q tests
+
+# The main job: one whole-circuit start-up at typical (every analog block on transistors, the
+# logic through d_cosim). Fails unless the row function_tt is met.
+run: cosim
+	mkdir -p build
+	signoff sim $(SIGNOFF_CFG) enable --corner tt --samples 0 --at vdd=1.2 | tee build/run.log
+	@grep -E '^enable tt' build/run.log | sed -E 's/.*(vout_v=[^,]*).*/VOUT at tt: \1 V/'
+	@grep -q '^row function_tt, met' build/run.log || { echo "make run: function_tt not met"; exit 1; }
+
+# Every test, then the project's sign-off. Its last line is the verdict: only SIGNOFF PASS is
+# signed off; SIGNOFF OPEN (exit 0) means that all that failed is on signoff/pending.
+test: cosim pytest lint logic-reset
+	signoff run $(SIGNOFF_CFG)
 
 clean:
-	rm -rf build/sar_cosim.so $(VLNG_DIR) build/logic
+	rm -rf build/sar_cosim.so $(VLNG_DIR) build/logic $(VENV)

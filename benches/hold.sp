@@ -2,7 +2,8 @@ hold: soktrimldo, whole circuit: the code found at one temperature held at the o
 * Every analog block on transistors; the logic through d_cosim (build/sar_cosim.so, `make cosim`).
 * One sample per run; its mismatch stays the same across the three transients (alterparam/reset).
 * `option temp` comes after `reset`, which would restore the netlist's temperature.
-* Control-language comparisons are written gt/lt: '<' and '>' there are redirections.
+* Control-language comparisons are written gt/lt: '<' and '>' there are redirections. The code is
+* read from the last sample at or before 95 us (t_read) without meas, whose lines would print.
 *   tran 1, 0 C:  EN rises at t_en, the search runs; the code is read at t_read (code_cold).
 *   tran 2, 85 C: the same start-up (its code is read at t_read: code_hot); at t_frc the force
 *                 inputs of the logic's bench wrapper (rtl/sar_cosim.sv) apply code_cold to the
@@ -63,19 +64,14 @@ reset
 option temp=0
 tran 20n 100u
 wrdata hold_1.dat v(vout) v(rdy) v(vin) v(fen) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0) v(xdut.c5) v(xdut.c4) v(xdut.c3) v(xdut.c2) v(xdut.c1) v(xdut.c0)
-meas tran h5 find v(xdut.c5) at=95u
-meas tran h4 find v(xdut.c4) at=95u
-meas tran h3 find v(xdut.c3) at=95u
-meas tran h2 find v(xdut.c2) at=95u
-meas tran h1 find v(xdut.c1) at=95u
-meas tran h0 find v(xdut.c0) at=95u
-meas tran hv find v(vin) at=95u
-let k5 = h5 gt 0.5*hv
-let k4 = h4 gt 0.5*hv
-let k3 = h3 gt 0.5*hv
-let k2 = h2 gt 0.5*hv
-let k1 = h1 gt 0.5*hv
-let k0 = h0 gt 0.5*hv
+let i95 = mean(time le 95u)*length(time) - 1
+let hv = 0.5*v(vin)[i95]
+let k5 = v(xdut.c5)[i95] gt hv
+let k4 = v(xdut.c4)[i95] gt hv
+let k3 = v(xdut.c3)[i95] gt hv
+let k2 = v(xdut.c2)[i95] gt hv
+let k1 = v(xdut.c1)[i95] gt hv
+let k0 = v(xdut.c0)[i95] gt hv
 * ---- tran 2: calibrate at 85 C, then hold the 0 C code
 alterparam frc=1
 alterparam fc5=$&k5
@@ -88,19 +84,14 @@ reset
 option temp=85
 tran 20n 165u
 wrdata hold_2.dat v(vout) v(rdy) v(vin) v(fen) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0) v(xdut.c5) v(xdut.c4) v(xdut.c3) v(xdut.c2) v(xdut.c1) v(xdut.c0)
-meas tran h5 find v(xdut.c5) at=95u
-meas tran h4 find v(xdut.c4) at=95u
-meas tran h3 find v(xdut.c3) at=95u
-meas tran h2 find v(xdut.c2) at=95u
-meas tran h1 find v(xdut.c1) at=95u
-meas tran h0 find v(xdut.c0) at=95u
-meas tran hv find v(vin) at=95u
-let k5 = h5 gt 0.5*hv
-let k4 = h4 gt 0.5*hv
-let k3 = h3 gt 0.5*hv
-let k2 = h2 gt 0.5*hv
-let k1 = h1 gt 0.5*hv
-let k0 = h0 gt 0.5*hv
+let i95 = mean(time le 95u)*length(time) - 1
+let hv = 0.5*v(vin)[i95]
+let k5 = v(xdut.c5)[i95] gt hv
+let k4 = v(xdut.c4)[i95] gt hv
+let k3 = v(xdut.c3)[i95] gt hv
+let k2 = v(xdut.c2)[i95] gt hv
+let k1 = v(xdut.c1)[i95] gt hv
+let k0 = v(xdut.c0)[i95] gt hv
 * ---- tran 3: calibrate at 0 C again, then hold the 85 C code
 alterparam fc5=$&k5
 alterparam fc4=$&k4

@@ -28,15 +28,21 @@ XMir  vb  vbp VIN VIN sg13_lv_pmos w=0.4u l=5u
 XMr   vb  vb  n1d VSS sg13_lv_nmos w=1u l=2u
 XMcg  y   vb  n1  VSS sg13_lv_nmos w=1u l=2u
 * -- stage 2
-* Iy = 3*Ir = 24 nA holds y high at rest (Mcg takes only Ir): Pu trips when Mcg current passes 3*Ir
-XMiy  y   vbp VIN VIN sg13_lv_pmos w=1.2u l=5u
+* Iy = 6*Ir = 48 nA holds y near VIN at rest: Pu trips when Mcg's current passes Iy. At rest Mcg
+* takes more than Ir at the fast-hot corner (its VDS ~0.9 V against Mr's ~70 mV: DIBL, and Mr near
+* triode), 2.3*Ir there; with the first cut's 3*Ir, y sat 0.19 V below VIN, Pu conducted 20 nA at
+* rest and its high-gain path through Mcg joined the loop: no-load phase margin -9 deg at ff_hot
+XMiy  y   vbp VIN VIN sg13_lv_pmos w=2.4u l=5u
 * Pu: class-AB pull-up, off at rest. Its source sits one diode below VIN (Mpd), so it can lift ng
 * only to about VIN - 0.2 V, where the pass still carries a few uA: the first cut (8 um / 0.5 um
 * straight from VIN) drove ng to VIN, switched the pass fully off, and at light load VOUT then
 * fell 60 mV before the sink could bring ng back; that, repeated, was a limit cycle (design notes)
 XMpu  ng  y   px  VIN sg13_lv_pmos w=1u l=0.5u
-* Mpd: the clamp diode, wide and short so its drop stays ~0.2-0.35 V over the pull-up's range
-XMpd  px  px  VIN VIN sg13_lv_pmos w=10u l=0.2u ng=2
+* Mpd: the clamp diode, wide and short so its drop stays ~0.15-0.3 V over the pull-up's range.
+* 40/0.13 um: a smaller drop than 10/0.2 um lets the pass turn further off after a 2 mA -> 0
+* release (back inside +-15 mV in ~8 us at ff_hot, 1.3 V, against 18 us), with no limit cycle
+* left at 10 uA; 80 um gained little and slowed the ss_cold step (copies of the step deck)
+XMpd  px  px  VIN VIN sg13_lv_pmos w=40u l=0.13u ng=8
 * Ic: constant pull-up ~80 nA (W/L 0.8); the sink balances it, so f_u = beta*A1*gm2/(2*pi*Cc)
 * with gm2 = Ic/(n*UT): set for f_u ~100 kHz at tt, which gives >= 36 dB of loop gain at 1 kHz for
 * the supply-rejection row (19 nA, the first cut, gave 30 kHz and 30 dB)
