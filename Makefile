@@ -8,7 +8,7 @@ RTL       := rtl/sar.sv
 COSIM_RTL := $(RTL) rtl/sar_cosim.sv
 VLNG_DIR  := build/vlnggen
 
-.PHONY: all cosim lint logic-reset clean run test pytest venv
+.PHONY: all cosim lint logic-reset clean run test pytest venv plots
 
 SIGNOFF_CFG := signoff/soktrimldo.toml
 VENV        := build/venv
@@ -56,12 +56,20 @@ $(VENV)/.ok:
 pytest: venv
 	$(PY) -m pytest -q tests
 
+# The datasheet's plots (generated PNGs, committed with their generator tools/plot_enable.py):
+# from the enable run that `make run` leaves.
+plots: venv
+	$(PY) -m pip install -q matplotlib
+	$(PY) tools/plot_enable.py build/signoff/soktrimldo.sim.enable/spec/enable/tt docs/enable.png
+
 # The main job: one whole-circuit start-up at typical (every analog block on transistors, the
 # logic through d_cosim). Fails unless the row function_tt is met.
 run: cosim
 	mkdir -p build
 	signoff sim $(SIGNOFF_CFG) enable --corner tt --samples 0 --at vdd=1.2 | tee build/run.log
-	@grep -E '^enable tt' build/run.log | sed -E 's/.*(vout_v=[^,]*).*/VOUT at tt: \1 V/'
+	@grep -E '^enable tt' build/run.log | tr ',' '\n' \
+	  | sed -nE -e 's/^.*(code)=/found code: /p' -e 's/^.*t_us=/RDY high and VOUT settled (us after EN): /p' \
+	    -e 's/^ *vout_v=/VOUT (V): /p'
 	@grep -q '^row function_tt, met' build/run.log || { echo "make run: function_tt not met"; exit 1; }
 
 # Every test, then the project's sign-off. Its last line is the verdict: only SIGNOFF PASS is

@@ -7,10 +7,11 @@
 *
 * Each ng pull-up is a T-switch: two series PMOS sharing one gate, with a weak NMOS that
 * pulls their middle node to VSS when they are off. The PMOS next to ng then sits with its
-* gate at VIN and its source (ng, 0.35..1.0 V) below it, Vsg <= -0.3 V, so only junction
-* leakage reaches ng: 0.14 nA at ff_hot, where a single PMOS of the same on-resistance at
-* Vsg = 0 leaks 5..6 nA (any L from 0.13 to 1 um: the ratio Ion/Ioff of this device does
-* not improve with L). The middle-node NMOS shares the PMOS gate, so the T-switch needs no
+* gate at VIN and its source (ng) below it: with ng 0.3 V or more below VIN only junction
+* leakage reaches ng (0.14 nA at ff_hot in the first cut's estimate), where a single PMOS of
+* the same on-resistance at Vsg = 0 leaks 5..6 nA. At no load and ff_hot, though, ng rests
+* only 0.08-0.12 V below VIN, so that device is also long (see below). The middle-node NMOS
+* shares the PMOS gate, so the T-switch needs no
 * inverted control: on the cal branch its gate is calb, on the en branch it is the EN pin.
 *
 * Ports: VIN VSS supplies; fb (divider tap) and vref (0.5 V, via 10 kohm) inputs; inn the
@@ -29,19 +30,23 @@ XPr inn calb vref VIN sg13_lv_pmos w=1u   l=0.13u
 XNf inn calb fb   VSS sg13_lv_nmos w=0.5u l=0.25u
 XPf inn cal  fb   VIN sg13_lv_pmos w=1u   l=0.13u
 
-* --- ng pull-up, cal branch (on while calb = 0). 2 x 20 um / 0.13 um in series:
-* about 230 ohm at ss_cold, so a 50 uA sink from the second stage drops < 15 mV.
+* --- ng pull-up, cal branch (on while calb = 0). 20 um / 0.13 um in series with 20 um / 0.5 um:
+* about 600 ohm at ss_cold, so the second stage's few-uA peak sink drops a few mV.
+* The device on ng is 0.5 um long: with the loop running at no load ng rests only 0.08-0.12 V
+* below VIN at ff_hot, where the first cut's 0.13 um device (Vsg -0.08 V, not <= -0.3 V) leaked
+* 13 nA from ng, exponentially in ng: a conductance that took most of the second stage's gain at
+* light load (load regulation 5.2 mV there; docs/design-notes.md).
 * Four fingers each keep the drain on ng short (its junction and overlap add about 20 fF
 * to a pass gate of picofarads).
 XPc1 mc calb VIN VIN sg13_lv_pmos w=20u l=0.13u ng=4
-XPc2 ng calb mc  VIN sg13_lv_pmos w=20u l=0.13u ng=4
+XPc2 ng calb mc  VIN sg13_lv_pmos w=20u l=0.5u ng=4
 * weak, long: holds mc at VSS against the upper PMOS's leakage (tens of nA at ff_hot)
 * and limits the brief ng discharge while calb rises through both thresholds.
 XNc  mc calb VSS VSS sg13_lv_nmos w=0.3u l=1u
 
 * --- ng pull-up, EN branch (on while en = 0): the same T-switch on the EN pin level.
 XPe1 me en VIN VIN sg13_lv_pmos w=20u l=0.13u ng=4
-XPe2 ng en me  VIN sg13_lv_pmos w=20u l=0.13u ng=4
+XPe2 ng en me  VIN sg13_lv_pmos w=20u l=0.5u ng=4
 XNe  me en VSS VSS sg13_lv_nmos w=0.3u l=1u
 
 * wire loads (estimates) on the internal nets

@@ -19,14 +19,16 @@ XMt   s   vbp VIN VIN sg13_lv_pmos w=2u l=2u m=4
 * sigma(Vos) ~2 mV); bulk on its own well at s removes body effect at the low-headroom corner
 XMp1  n1d inp s   s   sg13_lv_pmos w=15u l=1u ng=3
 XMp2  n1  inn s   s   sg13_lv_pmos w=15u l=1u ng=3
-* mirror: 10 um^2 each for matching, L=2.5u for output resistance well above 1/gm(Mcg)
-XMn1  n1d n1d VSS VSS sg13_lv_nmos w=4u l=2.5u
-XMn2  n1  n1d VSS VSS sg13_lv_nmos w=4u l=2.5u
+* mirror: 20 um^2 each for matching; W/L 0.2 puts the mirror nodes ~0.2 V up at ff_hot (the
+* first cut's W/L 1.6 left them at 90 mV, below 4*UT: Mn2 fell into triode, A1 dropped to ~3 and
+* load regulation at ff_hot was 10-13 mV); long L for output resistance well above 1/gm(Mcg)
+XMn1  n1d n1d VSS VSS sg13_lv_nmos w=2u l=10u
+XMn2  n1  n1d VSS VSS sg13_lv_nmos w=2u l=10u
 * gain-setting pair: Ir = 8 nA (W/L 0.08 of the 100 nA unit) through Mr into n1d; Mcg, its twin,
 * carries Ir from n1 at balance, so both mirror sides see the same extra current (no offset)
 XMir  vb  vbp VIN VIN sg13_lv_pmos w=0.4u l=5u
-XMr   vb  vb  n1d VSS sg13_lv_nmos w=1u l=2u
-XMcg  y   vb  n1  VSS sg13_lv_nmos w=1u l=2u
+XMr   vb  vb  n1d VSS sg13_lv_nmos w=1u l=8u
+XMcg  y   vb  n1  VSS sg13_lv_nmos w=1u l=8u
 * -- stage 2
 * Iy = 6*Ir = 48 nA holds y near VIN at rest: Pu trips when Mcg's current passes Iy. At rest Mcg
 * takes more than Ir at the fast-hot corner (its VDS ~0.9 V against Mr's ~70 mV: DIBL, and Mr near
@@ -47,9 +49,10 @@ XMpd  px  px  VIN VIN sg13_lv_pmos w=40u l=0.13u ng=8
 * with gm2 = Ic/(n*UT): set for f_u ~100 kHz at tt, which gives >= 36 dB of loop gain at 1 kHz for
 * the supply-rejection row (19 nA, the first cut, gave 30 kHz and 30 dB)
 XMic  ng  vbp VIN VIN sg13_lv_pmos w=4u l=5u
-* common source: same L as the mirror, W for ~80 nA at the mirror diode's voltage (less for DIBL at
-* its higher VDS), so n1 rests within ~10 mV of n1d; peak sink >5 uA as n1 rises towards 0.8 V
-XMcs  ng  n1  ns  VSS sg13_lv_nmos w=1.8u l=2.5u
+* common source: same L as the mirror, W for ~80 nA at the mirror diode's voltage (0.45 of the
+* mirror's W: 0.4 for the current ratio, less for DIBL at its higher VDS), so n1 rests near n1d;
+* peak sink several uA as n1 rises towards 0.8 V
+XMcs  ng  n1  ns  VSS sg13_lv_nmos w=0.9u l=10u
 * soft-start: Msw shorts the limiter in regulation; with ssb low the sink is Mlim's 10 units (1 uA)
 XMsw  ns  ssb VSS VSS sg13_lv_nmos w=2u l=0.13u
 XMlim ns  vbn VSS VSS sg13_lv_nmos w=1u l=2u m=10

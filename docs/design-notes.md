@@ -46,6 +46,27 @@ capacitor together with the clamp removed the limit cycle; the 10/0.2 µm clamp 
 recovery (7 µs against 12 and 22 µs). This departs from architecture.md's "Rz ≈ CL/(gmp0·Cc)";
 docs/review.md lists the departure under R4.
 
+**No-load phase margin −9 deg at ff_hot.** After the limit-cycle fix the loop bench at ff_hot
+(VIN 1.15 V) gave −9 deg with no load and 55 dB of loop gain at 1 kHz where the other loads gave
+36 dB. Cause: the class-AB pull-up Pu rested half on. Its trip current Iy was 3·Ir, but at rest
+Mcg carried 2.3·Ir at ff_hot (its VDS ~0.9 V against ~70 mV on its twin Mr: drain-induced
+barrier lowering, and Mr near triode), so y sat 0.19 V below VIN and Pu carried 20 nA (an
+operating-point run on a copy of the step deck); the comparator's gain through Mcg then joined
+the loop. Fix: Iy = 6·Ir (Miy 2.4/5 µm): Pu rests at 1 nA, and ff_hot gave 87.5 deg.
+
+**Load regulation 12.8 mV and supply rejection 32.4 dB at ff_hot.** With the loop stable, dc at
+ff_hot gave 12.8 mV (limit 5) and psrr 32.4 dB (limit 36); the loop gain at 1 kHz there was
+35.4 dB against 39 at tt. Cause: the stage-1 mirror (4/2.5 µm, W/L 1.6) put n1 and n1d at
+75–90 mV at ff_hot, below 4·UT: Mn2 was in triode, n1's resistance fell, and the load sweep
+(operating points at seven loads) showed A1·β ≈ 1.6. Longer Mr/Mcg (8 µm against 2 µm, less
+DIBL) took it to 10 mV and 37.5 dB, not enough. Fix: mirror 2/10 µm (W/L 0.2, 20 µm² each), so
+the mirror nodes rest ~0.16 V at ff_hot, and the common source 0.9/10 µm beside it. After it:
+dc ff_hot 5.165 mV, psrr ff_hot 41.0 dB, tt 38.2 dB, ss_cold 40.1 dB; loop PM 78 (ff_hot),
+70 (tt), 60.5 (ss_cold) deg. Load regulation at ff_hot is still 0.17 mV over its limit: from no
+load to 10 µA the pass gate sits within 0.08–0.12 V of VIN, where the pull-up Mic leaves
+saturation and the common source's current must follow it (operating points at 0, 1 µ and
+10 µA). Open; see signoff/pending.
+
 ## Calibration
 
 **The search ran to code 111111.** The first whole-circuit enable run at tt kept every trial bit
