@@ -253,7 +253,26 @@ def ready_time(t, rdy, vin, t_ref, t_end):
     return float(t[sel][lo[-1] + 1]) if lo.size else float(t_ref)
 
 
+LOGIC_NOT_LOADED = ("d_cosim failed to load", "Cannot open shared library")
+
+
+def check_logic_loaded(log="run.log"):
+    """A whole-circuit run whose d_cosim library did not load goes on with every logic output at
+    0 and no error status from ngspice: fail it by name rather than by a missing RDY."""
+    if not os.path.isfile(log):
+        if os.environ.get("SIGNOFF_DIR"):
+            raise MeasureError(f"{log}: missing")
+        return
+    with open(log, errors="replace") as f:
+        text = f.read()
+    for pattern in LOGIC_NOT_LOADED:
+        if pattern in text:
+            raise MeasureError(f"{log}: the calibration logic's library was not loaded "
+                               f"({pattern!r}); build it with `make cosim`")
+
+
 def bench_enable(out):
+    check_logic_loaded()
     p = "enable.dat"
     tt = load_params("enable_times.txt")
     tab = load_file(p)
@@ -279,6 +298,7 @@ def bench_power_up(out):
     """VIN ramps 0 -> vdd in t_ramp from t0 with EN high; then EN-low pulses, each followed by a
     recalibration. t_us from t_ref = t0 + t_ramp*1.15/vdd (review R9); t_pulse_us from each EN
     rise. Each needs RDY high and VOUT inside the band for good by the end of its window."""
+    check_logic_loaded()
     p = "power_up.dat"
     tt = load_params("power_up_times.txt")
     tab = load_file(p)
@@ -304,6 +324,7 @@ def bench_power_up(out):
 def bench_hold(out):
     """hold_1.dat: calibration at 0 C; hold_2.dat: at 85 C with the 0 C code forced from t_frc;
     hold_3.dat: at 0 C with the 85 C code forced. err_mv in four windows of trans 2 and 3."""
+    check_logic_loaded()
     tt = load_params("hold_times.txt")
     tabs = []
     for k in (1, 2, 3):

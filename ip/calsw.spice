@@ -16,7 +16,7 @@
 *
 * Ports: VIN VSS supplies; fb (divider tap) and vref (0.5 V, via 10 kohm) inputs; inn the
 * amplifier's inverting gate; cal/calb CMOS levels from kit cells; ng the pass gate; en the
-* EN pin level (1 kohm, 100 ns edges: it needs no buffer, it drives gates only).
+* EN pin level (1 kohm, 100 ns edges), restored to VIN by two inverters before the T-switch.
 
 .subckt calsw VIN VSS fb vref inn cal calb ng en
 
@@ -44,13 +44,22 @@ XPc2 ng calb mc  VIN sg13_lv_pmos w=20u l=0.5u ng=4
 * and limits the brief ng discharge while calb rises through both thresholds.
 XNc  mc calb VSS VSS sg13_lv_nmos w=0.3u l=1u
 
-* --- ng pull-up, EN branch (on while en = 0): the same T-switch on the EN pin level.
-XPe1 me en VIN VIN sg13_lv_pmos w=20u l=0.13u ng=4
-XPe2 ng en me  VIN sg13_lv_pmos w=20u l=0.5u ng=4
-XNe  me en VSS VSS sg13_lv_nmos w=0.3u l=1u
+* --- ng pull-up, EN branch (on while en = 0): the same T-switch, its gate the EN pin level restored
+* to VIN by two inverters. EN high may sit 0.15 V below VIN (the enable bench's VIN step): on the
+* pin itself these 20 um PMOS would see Vsg = 0.15 V. The first inverter's PMOS is long, so its
+* own leakage in that state stays at a few nA at ff_hot.
+XIp1 enb en  VIN VIN sg13_lv_pmos w=0.3u l=1u
+XIn1 enb en  VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XIp2 enr enb VIN VIN sg13_lv_pmos w=0.6u l=0.13u
+XIn2 enr enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPe1 me enr VIN VIN sg13_lv_pmos w=20u l=0.13u ng=4
+XPe2 ng enr me  VIN sg13_lv_pmos w=20u l=0.5u ng=4
+XNe  me enr VSS VSS sg13_lv_nmos w=0.3u l=1u
 
 * wire loads (estimates) on the internal nets
 XCwc mc VSS cparasitic c=3f
 XCwe me VSS cparasitic c=3f
+XCwi enb VSS cparasitic c=2f
+XCwr enr VSS cparasitic c=3f
 
 .ends calsw

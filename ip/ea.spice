@@ -49,10 +49,15 @@ XMpd  px  px  VIN VIN sg13_lv_pmos w=40u l=0.13u ng=8
 * with gm2 = Ic/(n*UT): set for f_u ~100 kHz at tt, which gives >= 36 dB of loop gain at 1 kHz for
 * the supply-rejection row (19 nA, the first cut, gave 30 kHz and 30 dB)
 XMic  ng  vbp VIN VIN sg13_lv_pmos w=4u l=5u
-* common source: same L as the mirror, W for ~80 nA at the mirror diode's voltage (0.45 of the
-* mirror's W: 0.4 for the current ratio, less for DIBL at its higher VDS), so n1 rests near n1d;
-* peak sink several uA as n1 rises towards 0.8 V
-XMcs  ng  n1  ns  VSS sg13_lv_nmos w=0.9u l=10u
+* common source: sized so that it carries Ic (~80 nA) with n1 where the calibration leaves it,
+* about 10 mV above n1d with the pair balanced (architecture: systematic offset <= 0.3 mV).
+* The calibration holds ng at VIN and never sees this stage: any mismatch between Mcs's current
+* density and the mirror's moves n1 in closed loop, Mcg then draws e^(dV/nUT) times Ir from n1,
+* and the pair absorbs the difference as an input offset. W/L 0.04 against the mirror's 0.2
+* (not the 0.33 of the current ratio: DIBL at ~1 V of VDS against the diode's 0.26 V), found by
+* operating points in closed loop and in calibration at tt, ff_hot and ss_cold: n1 - n1d within
+* 6 mV of the calibration's in all three; 0.9/10 um left VOUT 8.9 mV high at tt (enable bench)
+XMcs  ng  n1  ns  VSS sg13_lv_nmos w=1u l=25u
 * soft-start: Msw shorts the limiter in regulation; with ssb low the sink is Mlim's 10 units (1 uA)
 XMsw  ns  ssb VSS VSS sg13_lv_nmos w=2u l=0.13u
 XMlim ns  vbn VSS VSS sg13_lv_nmos w=1u l=2u m=10

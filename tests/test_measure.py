@@ -416,3 +416,20 @@ def test_bench_hold_missing_file_fails(tmp_path):
     (tmp_path / "hold_3.dat").unlink()
     rc, f, err = run("hold", tmp_path)
     assert rc != 0
+
+
+@pytest.mark.parametrize("bench,case", [("enable", "_enable_case"), ("hold", "_hold_case")])
+def test_logic_library_not_loaded_fails(tmp_path, bench, case):
+    globals()[case](tmp_path)
+    (tmp_path / "run.log").write_text(
+        "Instance: a.xdut.xlog.acosim   Message: d_cosim failed to load simulation binary "
+        "/x/build/sar_cosim.so.\n")
+    rc, f, err = run(bench, tmp_path)
+    assert rc != 0 and "make cosim" in err and not f
+
+
+def test_clean_run_log_passes(tmp_path):
+    _enable_case(tmp_path)
+    (tmp_path / "run.log").write_text("No. of Data Rows : 10\n")
+    rc, f, err = run("enable", tmp_path)
+    assert rc == 0, err

@@ -65,7 +65,40 @@ dc ff_hot 5.165 mV, psrr ff_hot 41.0 dB, tt 38.2 dB, ss_cold 40.1 dB; loop PM 78
 70 (tt), 60.5 (ss_cold) deg. Load regulation at ff_hot is still 0.17 mV over its limit: from no
 load to 10 µA the pass gate sits within 0.08–0.12 V of VIN, where the pull-up Mic leaves
 saturation and the common source's current must follow it (operating points at 0, 1 µ and
-10 µA). Open; see signoff/pending.
+10 µA). The remaining term was found next: see the following entry.
+
+**A leaking pull-up switch on the pass gate.** The operating points at ff_hot showed 13 nA more
+pull-up than sink current at ng with no load, falling to 4 nA at 10 µA: more than half of the
+stage-2 current change across the light-load range. Cause: the T-switches that pull ng to VIN in
+calibration and while EN is low (calsw.spice) were drawn on the premise that ng stays 0.3 V or
+more below VIN, so the PMOS next to ng would see Vsg ≤ −0.3 V. At no load and ff_hot ng rests
+0.08–0.12 V below VIN, and that 20/0.13 µm device leaked 13 nA, exponentially in ng: a
+conductance at ng beside the common source's. Fix: the device on ng is 20/0.5 µm in both
+T-switches (about 600 Ω on at ss_cold, enough for the few-µA peak sink). dc at ff_hot: 2.61 mV
+(limit 5); at tt: 0.90 mV.
+
+**Trim step 2.8 mV at ff_hot.** The trim bench gave 0.81 mV a code at tt but 2.82 mV at ff_hot
+(limit 1 mV). Cause: the DAC's NMOS units (1/4 µm, Vth ≈ 0.13 V at ff_hot) carry 3.3 nA each at
+Vgs = 0 there, so the 1 nA-a-unit reference diode sat at Vgs = VDS = 13 mV, in triode, while the
+units at VDS ≈ 0.18 V were saturated: each unit carried 2.6–3.2× its share (a two-device
+operating point at ff_hot showed 4.6 nA against 1.42). A source follower lifting the diode's drain
+did not help: the follower leaked in the same way. Fix: PMOS units and reference (Vth ≈ 0.26 V at
+ff_hot, 0.05 nA at Vsg = 0; the diode sits near 0.1 V), sourcing from VIN through PMOS steering
+switches, with the same sign (VOUT rises with the code). That gave 1.15 mV at ff_hot: still over,
+because n·UT and gm1 move more than the plan's UT ratio. Second fix: Iu = Iref/130 instead of
+Iref/100. trim now: 0.66 mV (tt), 0.88 mV (ff_hot), 0.55 mV (ss_cold, run with Iref/130 or
+just before it; the tt and ff_hot runs were after the change); the span at tt is 41.5 mV.
+
+**VOUT 15 mV high at no load after a VIN step, ff_hot.** The enable bench at ff_hot, started
+at VIN 1.15 V, read +10.3 mV in its last window (VIN stepped to 1.30 V, then 2 mA → 0), and a copy
+of the step deck with the same sequence settled at 1.017 V with a 7 mV ripple. Cause: the bias
+current fell from 134 to 73 nA in the LDO at VIN 1.30 V (operating points), although the bias
+alone held 147 nA there. EN stays at the level it started with (1.15 V) while VIN steps to 1.30 V;
+the bias's vbp reset switch (PMOS 1/0.13 µm) had its gate on the EN pin, so it saw Vsg = 0.15 V
+and at ff_hot pulled vbp up; the bleed, Ic and the tail fell with it. Fix: the bias restores EN
+to the VIN rail with two inverters (the first with a long PMOS) and drives that switch from them;
+calsw's EN-branch T-switch on ng, 20 µm PMOS on the pin, gets the same. After it the bias holds
+137 nA at VIN 1.30 V in the LDO, and the sequence settles at 1.0023 V.
 
 ## Calibration
 
@@ -75,6 +108,18 @@ logic. A higher code sinks more current from n1d, which raises n1 and VOUT; the 
 trial bit when dec = 1, and the latch set dec = 1 when n1 was above n1d, which is when VOUT is
 already high. Fix: the latch reads n1d on its inp and n1 on its inn (ldo.spice). enable at tt
 now: code 28, VOUT 1.0025 V (untrimmed, at mid-scale, 1.0056 V).
+
+**VOUT 6.9 mV high after trim at tt, 13–15 mV at ff_hot.** The first whole `signoff run` (stopped
+once this showed) gave enable at tt: code 29, VOUT 1.0069 V, untrimmed 8.9 mV; at ff_hot 12.9 and
+14.8 mV after trim; every mismatch sample 4–8 mV high. Cause: a systematic offset that the
+calibration cannot see. With the mirror at W/L 0.2 and the PMOS DAC adding its current to the
+mirror nodes, the common source (0.9/10 µm) carried Ic with n1 26 mV below n1d in closed loop;
+Mcg then drew 3.2·Ir from n1 and the pair absorbed 26 nA as a 4.4 mV input offset (operating
+points in closed loop and in calibration at code 32, tt). Calibration holds ng at VIN, so the
+common source does not set n1 there and the latch balances n1 against n1d at n1 − n1d ≈ +11 mV.
+Fix: Mcs 1/25 µm, chosen from operating points at tt, ff_hot and ss_cold so that closed-loop
+n1 − n1d stays within 6 mV of the calibration's (0.5/10 µm matched at tt but missed by 28 mV at
+ff_hot). Closed loop at code 32: VOUT 0.9997, 1.0011 and 0.9996 V at tt, ff_hot, ss_cold.
 
 **Residual after trim.** At tt without mismatch the search leaves VOUT 2.5 mV high (about 3 LSB)
 where the untrimmed error is 5.6 mV. The calibration sees only stage 1 with ng held at VIN; the
