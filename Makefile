@@ -75,6 +75,8 @@ run: cosim
 # Every test, then the project's sign-off. Its last line is the verdict: only SIGNOFF PASS is
 # signed off; SIGNOFF OPEN (exit 0) means that all that failed is on signoff/pending.
 test: cosim pytest lint logic-reset
+	@echo "== signoff/pending: what is not met or not built yet"
+	@cat signoff/pending
 	signoff run $(SIGNOFF_CFG)
 
 clean:
