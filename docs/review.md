@@ -18,7 +18,7 @@ drawn yet, so no figure here is from an extracted netlist.
 | R5 | rhigh bias resistor off budget at the corners | rppd degeneration in bias.spice | bias bench prints iref_na, in_na at every corner | `signoff sim` bias: line current 79 (ss_cold), 101 (tt), 142 (ff_hot) nA at VIN 1.15 V, 0.79×–1.40× |
 | R6 | divider mismatch outside the trim | two legs of 8 × 2.8/128.75 µm rhigh, 2884 µm² each, with dummies | enable and hold in the 12-sample mismatch run (vout_trimmed_mc, vout_hold_mc) | full run: −6.2 … +1.0 mV (enable), −6.6 … +11.1 mV (hold); the divider's share is not separated yet |
 | R7 | trim step grows at ff_hot | pair 15/1 µm at 0.2 µA a side; PMOS DAC with Iu = Iref/130 (the NMOS DAC gave 2.8 mV at ff_hot: design notes) | trim bench at every corner: lsb_mv, step_max_mv | full run: 0.66 (tt), 0.55 (ss_cold), 0.87 (ff_hot) mV |
-| R8 | CI time | one start-up per enable run; BYP forces mid-scale live in RUN (enable reads untrimmed_mv after the trimmed figures) | .ci/run prints the whole-circuit run time at tt and the whole run's time | one enable run at tt: about 3 minutes on one core (three in parallel took 3 minutes); the whole `signoff run` took 49 minutes on 8 cores, above the plan's 30; the .ci/run record is in the closing entry below |
+| R8 | CI time | one start-up per enable run; BYP forces mid-scale live in RUN (enable reads untrimmed_mv after the trimmed figures) | .ci/run prints the whole-circuit run time at tt and the whole run's time | one enable run at tt: about 3 minutes on one core (three in parallel took 3 minutes); the whole `signoff run` took 49 minutes on 8 cores, above the plan's 30; .ci/run on a clean clone: 200 s for `make run`, 2499 s for `make test` (see Run times below) |
 | R9 | timing from crossings | every instant comes from the stimulus: enable_times.txt, power_up_times.txt, hold_times.txt, step_times.txt; the bias deck writes t_ref into its records | tests/test_measure.py (enable, power_up at two VIN so t_ref moves, step, hold) and tests/test_bias_post.py: known answers, both orders, missing and garbled input | passing (make pytest, 55 tests) |
 | R10 | code register without reset value | asynchronous reset on EN low or bok low to code 100000, released through two flops (rtl/sar.sv) | Icarus reset test from X (make logic-reset: unknown_outputs, wrong_reset_values); power_up bench's EN-low pulses | reset test: 0 and 0; power_up in the full run: after each of the three EN-low pulses RDY rose and VOUT settled within 57.5–60.5 µs, at every corner (t_us after the ramp 55.3–61.2 µs) |
 | R11 | start keyed on bok alone; short EN low leaves the bias at zero | vgood and bok both gate the end of WAIT; EN low re-arms the bias start-up through a strong switch | power_up bench (EN low 0.5, 2, 10 µs); bias bench (1 ms ramp and the same pulses) | full run: bias start ≤ 9.0 µs in every case at every corner; power_up met at every corner |
@@ -37,4 +37,7 @@ drawn yet, so no figure here is from an extracted netlist.
   and 1.3 V, took 3 minutes of wall time on this machine; power_up and hold, which simulate about
   450 µs each, take about 9 minutes).
 - The whole `signoff run` (30 enable, 15 hold, 3 power_up runs and the analog-top benches):
-  49 minutes on 8 cores, against the plan's "near 30 minutes"; .ci/run prints its own times.
+  49 minutes on 8 cores, against the plan's "near 30 minutes".
+- .ci/run on a clean clone with an empty HOME (commit after f337fa9 with the same design files),
+  8 cores: `make run` (logic build and one enable run at tt) 200 s; `make test` (measurement
+  tests, lint, reset test, whole `signoff run`) 2499 s; it ended SIGNOFF OPEN with exit 0.
