@@ -31,7 +31,8 @@ XNf inn calb fb   VSS sg13_lv_nmos w=0.5u l=0.25u
 XPf inn cal  fb   VIN sg13_lv_pmos w=1u   l=0.13u
 
 * --- ng pull-up, cal branch (on while calb = 0). 20 um / 0.13 um in series with 20 um / 0.5 um:
-* about 600 ohm at ss_cold, so the second stage's few-uA peak sink drops a few mV.
+* about 600 ohm at ss_cold (hand estimate), so a sink of a few uA from the second stage drops a few
+* mV (its peak sink was not simulated on its own).
 * The device on ng is 0.5 um long: with the loop running at no load ng rests only 0.08-0.12 V
 * below VIN at ff_hot, where the first cut's 0.13 um device (Vsg -0.08 V, not <= -0.3 V) leaked
 * 13 nA from ng, exponentially in ng: a conductance that took most of the second stage's gain at
@@ -46,8 +47,8 @@ XNc  mc calb VSS VSS sg13_lv_nmos w=0.3u l=1u
 
 * --- ng pull-up, EN branch (on while en = 0): the same T-switch, its gate the EN pin level restored
 * to VIN by two inverters. EN high may sit 0.15 V below VIN (the enable bench's VIN step): on the
-* pin itself these 20 um PMOS would see Vsg = 0.15 V. The first inverter's PMOS is long, so its
-* own leakage in that state stays at a few nA at ff_hot.
+* pin itself these 20 um PMOS would see Vsg = 0.15 V. The first inverter's PMOS is long to keep
+* its own leakage in that state small (not simulated on its own).
 XIp1 enb en  VIN VIN sg13_lv_pmos w=0.3u l=1u
 XIn1 enb en  VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XIp2 enr enb VIN VIN sg13_lv_pmos w=0.6u l=0.13u

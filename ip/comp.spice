@@ -3,9 +3,10 @@
 * The no-load output pole gmp0/(2*pi*CL) is answered by the divider's feed-forward capacitor
 * (divider.spice), not by Rz: the first cut's Rz of 60 kohm (zero on that pole) let every
 * class-AB current step move ng by I*Rz (5 uA -> 0.3 V) faster than the loop could follow, and
-* the loop fell into a limit cycle after a load step (docs/design-notes.md). Rz is now only
-* large enough to move the right-half-plane zero gmp/Cc past the crossover at 2 mA and to damp
-* Cc against the pass gate: 5 kohm, Rz*Cc = 50 ns, Rz*Cg ~ 12 ns.
+* the loop fell into a limit cycle after a load step (docs/design-notes.md). 5 kohm is the value
+* with which the feed-forward capacitor removed that limit cycle in copies of the step deck; its
+* own zero 1/(2*pi*Rz*Cc) ~ 3 MHz lies far above the crossover, and Rz*Cg ~ 12 ns. 0.5 kohm and
+* 20 kohm were tried only without the feed-forward capacitor, and no Rz at all was not tried.
 .subckt comp VOUT ng VSS
 * Cc: 10 pF cap_cmim, 81.6 um square (1.5 fF/um^2); bottom plate (MINUS) on VOUT, the low-impedance side
 XCc  cz VOUT cap_cmim w=81.6u l=81.6u

@@ -25,10 +25,11 @@ XRd1 VSS  VSS VSS rhigh w=2.8u l=128.75u b=0
 XRd2 VSS  VSS VSS rhigh w=2.8u l=128.75u b=0
 * wire load of the fb line to the amplifier and the switch
 * Cff: feed-forward capacitor across the upper leg, 1.5 pF cap_cmim (31.6 um square, 1.5 fF/um^2).
-* With the legs' 500 kohm it puts a zero at 1/(2*pi*500k*1.5p) ~ 210 kHz and its pole at ~2x that
-* (legs in parallel, Cff + the leg and fb capacitance): up to ~19 deg of lead near the no-load
-* output pole, and fb follows a VOUT step at once instead of through the legs' distributed RC
-* (~0.5 pF along 500 kohm), which is what lets the class-AB drive stop in time (design notes).
+* Hand estimate: with the legs' 500 kohm it puts a zero at 1/(2*pi*500k*1.5p) ~ 210 kHz and its pole
+* at ~2x that (legs in parallel, Cff + the leg and fb capacitance): up to ~19 deg of lead near the
+* no-load output pole, and fb follows a VOUT step at once instead of through the legs' distributed RC
+* (~0.5 pF along 500 kohm). In copies of the step deck, adding it was what removed the limit cycle
+* after a load step (design notes).
 * Bottom plate (MINUS) on VOUT, the low-impedance side.
 XCff fb VOUT cap_cmim w=31.6u l=31.6u
 XCw1 fb VSS cparasitic c=5f
