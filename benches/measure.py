@@ -129,6 +129,17 @@ def settle_time(t, y, t_ref, lo, hi, t_end=None):
     return float(tt[k] + a * (tt[k + 1] - tt[k]) - t_ref)
 
 
+def worst_error(t, y, t0, t1, ref):
+    """The deviation from ref with the largest magnitude in [t0, t1], with its sign (the window's
+    edges interpolated). A row that holds VOUT within a band holds every instant of the window, so
+    a ripple or a slow limit cycle counts at its peak, not at its average."""
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise MeasureError(f"window {t0}..{t1} outside the record")
+    tt = np.concatenate(([t0], t[(t > t0) & (t < t1)], [t1]))
+    d = np.interp(tt, t, y) - ref
+    return float(d[np.argmax(np.abs(d))])
+
+
 def extreme_dev(t, y, t0, t1, ref, sign):
     """Largest excursion of y beyond ref in [t0, t1]: sign -1 for a drop (ref - min), +1 for a
     rise (max - ref). Never negative."""
@@ -286,12 +297,12 @@ def bench_enable(out):
     v_run = mean_between(t, v, tt["run0"], tt["run1"])
     out("vout_v", v_run)
     out("trimmed_mv", 1e3 * (v_run - VOUT_NOM))
-    out("err_mv", 1e3 * (v_run - VOUT_NOM))
+    out("err_mv", 1e3 * worst_error(t, v, tt["run0"], tt["run1"], VOUT_NOM))
     out("iq_ua", 1e6 * mean_between(t, column(tab, "ivin", p), tt["run0"], tt["run1"]))
     out("code", code_at(tab, t, tt["run1"], p))
     out("untrimmed_mv", 1e3 * (mean_between(t, v, tt["byp0"], tt["byp1"]) - VOUT_NOM))
     for a, b in (("load0", "load1"), ("vstep0", "vstep1"), ("end0", "end1")):
-        out("err_mv", 1e3 * (mean_between(t, v, tt[a], tt[b]) - VOUT_NOM))
+        out("err_mv", 1e3 * worst_error(t, v, tt[a], tt[b], VOUT_NOM))
 
 
 def bench_power_up(out):
@@ -348,7 +359,7 @@ def bench_hold(out):
                 raise MeasureError(f"{p}: applied code {got} is not the code found ({want})")
             if value_at(t, column(tab, "v(rdy)", p), t1) < 0.5 * value_at(t, vin, t1):
                 raise MeasureError(f"{p}: RDY is low at {t1:g} s")
-            out("err_mv", 1e3 * (mean_between(t, column(tab, "v(vout)", p), t0, t1) - VOUT_NOM))
+            out("err_mv", 1e3 * worst_error(t, column(tab, "v(vout)", p), t0, t1, VOUT_NOM))
         out("applied", want)
 
 

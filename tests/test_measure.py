@@ -267,6 +267,18 @@ def test_unknown_bench_fails(tmp_path):
 
 # ------------------------------------------------------------ whole-circuit benches
 
+def _edit_column(path, name, fn):
+    """Rewrite one column of a wrdata file in place: value = fn(time, value)."""
+    lines = path.read_text().splitlines()
+    i = lines[0].split().index(name)
+    out = [lines[0]]
+    for ln in lines[1:]:
+        w = ln.split()
+        w[i] = f"{fn(float(w[0]), float(w[i])):.12e}"
+        out.append(" " + " ".join(w))
+    path.write_text("\n".join(out) + "\n")
+
+
 def _bits(code, vin, n):
     return {f"v(xdut.c{k})": np.full(n, vin * ((code >> k) & 1)) for k in range(6)}
 
@@ -317,16 +329,7 @@ def test_bench_enable_rdy_never_high_fails(tmp_path):
 
 def test_bench_enable_mid_level_code_fails(tmp_path):
     _enable_case(tmp_path)
-    p = tmp_path / "enable.dat"
-    lines = p.read_text().splitlines()
-    head = lines[0].split()
-    i = head.index("v(xdut.c3)")
-    out = [lines[0]]
-    for ln in lines[1:]:
-        w = ln.split()
-        w[i] = "6.0e-01"
-        out.append(" " + " ".join(w))
-    p.write_text("\n".join(out) + "\n")
+    _edit_column(tmp_path / "enable.dat", "v(xdut.c3)", lambda t, v: 0.6)
     rc, f, err = run("enable", tmp_path)
     assert rc != 0 and "logic level" in err
 
@@ -433,3 +436,31 @@ def test_clean_run_log_passes(tmp_path):
     (tmp_path / "run.log").write_text("No. of Data Rows : 10\n")
     rc, f, err = run("enable", tmp_path)
     assert rc == 0, err
+
+
+# ------------------------------------------------------------ worst instant in a window
+
+@pytest.mark.parametrize("up,down,want", [(0.020, 0.010, 20.0), (0.010, 0.020, -20.0)])
+def test_worst_error_both_orders(up, down, want):
+    # a ripple whose mean is near zero: the row holds every instant, so the peak counts
+    t = np.linspace(0, 10e-6, 2001)
+    ph = np.sin(2 * np.pi * t / 2e-6)
+    v = 1.0 + np.where(ph > 0, up * ph, down * ph)
+    assert 1e3 * m.worst_error(t, v, 1e-6, 9e-6, 1.0) == pytest.approx(want, abs=0.05)
+    assert abs(1e3 * (m.mean_between(t, v, 1e-6, 9e-6) - 1.0)) < 7
+
+
+def test_worst_error_window_outside_fails():
+    t = np.linspace(0, 1e-6, 11)
+    with pytest.raises(m.MeasureError):
+        m.worst_error(t, np.ones(11), 0.5e-6, 2e-6, 1.0)
+
+
+def test_bench_hold_ripple_counts_at_its_peak(tmp_path):
+    _hold_case(tmp_path)
+    # one 18 mV dip inside window lo0
+    _edit_column(tmp_path / "hold_2.dat", "v(vout)",
+                 lambda t, v: v - 0.018 if abs(t - 112e-6) < 0.05e-6 else v)
+    rc, f, err = run("hold", tmp_path)
+    assert rc == 0, err
+    assert f["err_mv"][0] == pytest.approx(4 - 18, abs=0.05)

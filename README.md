@@ -43,8 +43,13 @@ asks, loads, windows); "mismatch" is the 12 fixed-seed samples at tt. The table 
 `python3 tools/results_table.py --write README.md` from that run's spec/values.csv and
 report.json; the run was made on 2026-12-25 from commit f337fa9 (49 minutes on 8 cores).
 A later .ci/run on a clean clone (same design files) gave identical figures. Every
-transistor row is met there; the stretch rows for phase margin (≥ 60 deg) and undershoot (≤ 80 mV) are not.
-The model, logic and flow rows have no bench yet.
+transistor row is met there as measured then; the stretch rows for phase margin (≥ 60 deg) and
+undershoot (≤ 80 mV) are not. The model, logic and flow rows have no bench yet.
+**Since that run, err_mv is taken as the worst instant of each window, not its average** (a
+review found a no-load oscillation that the averages hid; docs/design-notes.md). Re-measured on
+the same runs, vout_hold misses at ff_hot (−16.5 mV) and vout_hold_mc in two samples (−17.6 and
++15.4 mV); enable's err_mv stays within −6.2 … +6.5 mV. The table below still shows the averaged
+figures of that run; the CI run of the current commit prints the new ones.
 
 <!-- results -->
 | row | limit | tt | ss_cold | ff_hot | mismatch, 12 samples at tt | netlist | status |

@@ -100,6 +100,19 @@ to the VIN rail with two inverters (the first with a long PMOS) and drives that 
 calsw's EN-branch T-switch on ng, 20 µm PMOS on the pin, gets the same. After it the bias holds
 137 nA at VIN 1.30 V in the LDO, and the sequence settles at 1.0023 V.
 
+**Open: a no-load oscillation after a VIN step, and hold windows that sit in settling.** Found
+on reading the hold runs of the full sign-off run again: in the third hold transient at tt (0 C,
+code forced at 100 us, VIN 1.20 -> 1.15 V at 102-104 us, no load) VOUT swung between 0.987 and
+1.027 V with a period of about 6 us until the 2 mA load came at 116 us; the windows' averages
+(−1.8 to +4.7 mV) had hidden it. Cause not yet found; the no-load loop at low temperature after
+a line step is the place to look (the loop bench's no-load margin at ss_cold is the lowest of
+all, 50 deg, and it is a small-signal figure only). What changed: benches/measure.py now takes
+err_mv in every window as the worst instant, not the average (a row that holds VOUT within a
+band holds every instant). Re-measured on the same runs: vout_hold misses at ff_hot (−16.5 mV),
+vout_hold_mc in samples 1 (−17.6 mV) and 8 (+15.4 mV); the worst values sit in the first window
+after the forced code and the VIN step (6 us after the step) and, at tt, in the oscillation. The
+enable rows stay inside (−6.2 to +6.5 mV). Both hold rows are in signoff/pending.
+
 ## Calibration
 
 **The search ran to code 111111.** The first whole-circuit enable run at tt kept every trial bit
