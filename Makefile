@@ -44,6 +44,7 @@ logic-reset:
 	cat build/logic/reset.out
 	grep -q '^unknown_outputs = 0$$' build/logic/reset.out
 	grep -q '^wrong_reset_values = 0$$' build/logic/reset.out
+	grep -q '^bok_resets_in_run = 0$$' build/logic/reset.out
 
 # Python for the measurement tests: the system's NumPy, pytest from PyPI into build/venv.
 venv: $(VENV)/.ok
@@ -60,7 +61,7 @@ pytest: venv
 # from the enable run that `make run` leaves.
 plots: venv
 	$(PY) -m pip install -q matplotlib
-	$(PY) tools/plot_enable.py build/signoff/soktrimldo.sim.enable/spec/enable/tt docs/enable.png
+	$(PY) tools/plot_enable.py build/signoff/soktrimldo.sim.enable/spec/enable/tt doc/enable.png
 
 # The main job: one whole-circuit start-up at typical (every analog block on transistors, the
 # logic through d_cosim). Fails unless the row function_tt is met.
@@ -81,3 +82,15 @@ test: cosim pytest lint logic-reset
 
 clean:
 	rm -rf build/sar_cosim.so $(VLNG_DIR) build/logic $(VENV)
+
+# The drawn core (ea, trimdac, comp, divider) from layout/core.py, and its picture for the docs.
+.PHONY: layout
+layout:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+	python3 layout/render.py build/gds/core.gds doc/core_layout.png
+
+# LU.b and wide-metal spacing measured on the drawn core by the project's own script.
+.PHONY: rules
+rules:
+	python3 layout/rules.py build/gds/core.gds

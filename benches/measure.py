@@ -205,8 +205,55 @@ def bench_step(out):
     out("recover_us", 1e6 * settle_time(t, v, t_dn, 0.985, 1.015, t_end))
 
 
+def bench_line(out):
+    """line_0.dat, line_2m.dat: VIN steps at step1, step2, step3 (2 us edges) at no load and 2 mA.
+    For each step: peak_mv, the largest deviation from VOUT just before it, with its sign, and
+    settle_us, the time until VOUT stays inside 1.000 V +-15 mV, before the next step."""
+    times = load_params("line_times.txt")
+    starts = [times[k] for k in sorted(times) if k.startswith("step")]
+    if not starts:
+        raise MeasureError("line_times.txt: no step")
+    ends = starts[1:] + [times["t_end"]]
+    for load in ("0", "2m"):
+        p = f"line_{load}.dat"
+        tab = load_file(p)
+        t = column(tab, "time", p)
+        v = column(tab, "v(vout)", p)
+        for t0, t1 in zip(starts, ends):
+            v0 = value_at(t, v, t0)
+            out("peak_mv", 1e3 * worst_error(t, v, t0, t1, v0))
+            out("settle_us", 1e6 * settle_time(t, v, t0, VOUT_NOM - BAND, VOUT_NOM + BAND, t1))
+
+
+def bench_hold_edge(out):
+    """hold_edge.dat: one row per case (offset_mv t_find t_hold code vout_find vout_hold), the code
+    found by the search at t_find and VOUT with it at t_find and at t_hold. A code at an end of the
+    range means that the case left the range, where the figure means nothing."""
+    p = "hold_edge.dat"
+    if not os.path.isfile(p):
+        raise MeasureError(f"{p}: missing")
+    with open(p) as f:
+        lines = [ln.split() for ln in f if ln.strip()]
+    if not lines or lines[0] != ["offset_mv", "t_find", "t_hold", "code", "vout_find", "vout_hold"]:
+        raise MeasureError(f"{p}: unexpected header")
+    if len(lines) != 5:
+        raise MeasureError(f"{p}: four cases expected, found {len(lines) - 1}")
+    for row in lines[1:]:
+        try:
+            _, _, _, code, v_find, v_hold = (float(x) for x in row)
+        except ValueError:
+            raise MeasureError(f"{p}: unparsed line {' '.join(row)!r}") from None
+        if code != int(code) or not 0 < code < 63:
+            raise MeasureError(f"{p}: code {code:g} is not inside the trim range")
+        out("code", int(code))
+        out("err_find_mv", 1e3 * (v_find - VOUT_NOM))
+        out("err_mv", 1e3 * (v_hold - VOUT_NOM))
+
+
 def bench_trim(out):
-    """trim.dat: VOUT for codes 0..63 (column code, v(vout)), no load."""
+    """trim.dat: VOUT for codes 0..63 in RUN (columns code, v(vout)), no load. trim_cal.dat: nd - VREF
+    for the same codes in calibration (columns code, v(nd)). The search keeps a trial bit while
+    nd is above VREF, so it ends at the highest code with nd above VREF (0 if there is none)."""
     tab = load_file("trim.dat")
     code = column(tab, "code", "trim.dat")
     v = column(tab, "v(vout)", "trim.dat")
@@ -217,6 +264,18 @@ def bench_trim(out):
     out("step_max_mv", float(np.max(np.abs(steps))))
     out("step_min_mv", float(np.min(np.abs(steps))))
     out("span_mv", (v[-1] - v[0]) * 1e3)
+    cal = load_file("trim_cal.dat")
+    ccode = column(cal, "code", "trim_cal.dat")
+    dnd = column(cal, "v(nd)", "trim_cal.dat")
+    if ccode.size != 64 or np.any(ccode != np.arange(64)):
+        raise MeasureError("trim_cal.dat: codes 0..63 expected in order")
+    above = np.nonzero(dnd > 0)[0]
+    cal_code = int(above[-1]) if above.size else 0
+    best_code = int(np.argmin(np.abs(v - VOUT_NOM)))
+    out("cal_code", cal_code)
+    out("best_code", best_code)
+    out("cal_error_codes", cal_code - best_code)
+    out("cal_vout_mv", 1e3 * (v[cal_code] - VOUT_NOM))
 
 
 def load_params(path):
@@ -324,12 +383,22 @@ def bench_power_up(out):
     k = 1
     while f"en{k}" in tt:
         t_en, t_w = tt[f"en{k}"], tt[f"w{k}"]
+        if f"search{k}" in tt:
+            t_s = tt[f"search{k}"]
+            trial = code_at(tab, t, t_s, p)
+            if value_at(t, rdy, t_s) > 0.5 * value_at(t, vin, t_s) or trial == 32:
+                raise MeasureError(f"EN-low pulse {k} at {t_s * 1e6:.1f} us is not inside SEARCH "
+                                   f"(RDY high or code at mid-scale)")
+            out("search_code", trial)
         t_rdy = ready_time(t, rdy, vin, t_en, t_w)
         t_set = settle_time(t, v, t_en, VOUT_NOM - BAND, VOUT_NOM + BAND, t_w)
         out("t_pulse_us", 1e6 * max(t_rdy - t_en, t_set))
         k += 1
     if k == 1:
         raise MeasureError("power_up_times.txt: no EN-low pulse")
+
+
+HOLD_SETTLE = 1e-3  # V: a held-code window must be static
 
 
 def bench_hold(out):
@@ -359,14 +428,23 @@ def bench_hold(out):
                 raise MeasureError(f"{p}: applied code {got} is not the code found ({want})")
             if value_at(t, column(tab, "v(rdy)", p), t1) < 0.5 * value_at(t, vin, t1):
                 raise MeasureError(f"{p}: RDY is low at {t1:g} s")
-            out("err_mv", 1e3 * worst_error(t, column(tab, "v(vout)", p), t0, t1, VOUT_NOM))
+            v = column(tab, "v(vout)", p)
+            t_change = tt[a + "_c"]
+            level = mean_between(t, v, t0, t1)
+            settle = settle_time(t, v, t_change, level - HOLD_SETTLE, level + HOLD_SETTLE, t1)
+            if t_change + settle > t0:
+                raise MeasureError(f"{p}: VOUT has not settled within {HOLD_SETTLE * 1e3:g} mV "
+                                   f"before window {a} ({settle * 1e6:.1f} us after {t_change:g} s)")
+            out("settle_us", 1e6 * settle)
+            out("err_mv", 1e3 * worst_error(t, v, t0, t1, VOUT_NOM))
         out("applied", want)
 
 
 load_file = load
 
 BENCHES = {"enable": bench_enable, "power_up": bench_power_up, "loop": bench_loop, "psrr": bench_psrr, "dc": bench_dc, "step": bench_step,
-           "trim": bench_trim, "hold": bench_hold}
+           "trim": bench_trim, "hold": bench_hold, "line": bench_line,
+           "hold_edge": bench_hold_edge}
 
 
 def main(argv):

@@ -36,7 +36,7 @@ XPf inn cal  fb   VIN sg13_lv_pmos w=1u   l=0.13u
 * The device on ng is 0.5 um long: with the loop running at no load ng rests only 0.08-0.12 V
 * below VIN at ff_hot, where the first cut's 0.13 um device (Vsg -0.08 V, not <= -0.3 V) leaked
 * 13 nA from ng, exponentially in ng: a conductance that took most of the second stage's gain at
-* light load (load regulation 5.2 mV there; docs/design-notes.md).
+* light load (load regulation 5.2 mV there; doc/design-notes.md).
 * Four fingers each keep the drain on ng short (its junction and overlap add about 20 fF
 * to a pass gate of picofarads).
 XPc1 mc calb VIN VIN sg13_lv_pmos w=20u l=0.13u ng=4

@@ -23,7 +23,6 @@ XRb8 b7   VSS VSS rhigh w=2.8u l=128.75u b=0
 * end dummies, both ends on VSS
 XRd1 VSS  VSS VSS rhigh w=2.8u l=128.75u b=0
 XRd2 VSS  VSS VSS rhigh w=2.8u l=128.75u b=0
-* wire load of the fb line to the amplifier and the switch
 * Cff: feed-forward capacitor across the upper leg, 1.5 pF cap_cmim (31.6 um square, 1.5 fF/um^2).
 * Hand estimate: with the legs' 500 kohm it puts a zero at 1/(2*pi*500k*1.5p) ~ 210 kHz and its pole
 * at ~2x that (legs in parallel, Cff + the leg and fb capacitance): up to ~19 deg of lead near the
@@ -32,5 +31,4 @@ XRd2 VSS  VSS VSS rhigh w=2.8u l=128.75u b=0
 * after a load step (design notes).
 * Bottom plate (MINUS) on VOUT, the low-impedance side.
 XCff fb VOUT cap_cmim w=31.6u l=31.6u
-XCw1 fb VSS cparasitic c=5f
 .ends divider

@@ -6,13 +6,13 @@
 + t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 bok vok dec decb
 Xbias  VIN VSS EN vbp vbn bok bias
 Xvg    VIN VSS VREF cal vbn vok vgood
-Xcore  VIN VSS VOUT VREF inn fb ng n1 n1d vbp vbn ssb t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 core
+Xcore  VIN VSS VOUT VREF inn fb ng n1 n1d nd vbp vbn ssb cal calb t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 core
 Xsw    VIN VSS fb VREF inn_sw cal calb ng EN calsw
 * the latch sets dec = 1 when its inp is above its inn. A higher code steers more DAC current into
 * n1 and less into n1d, so n1 and VOUT rise with the code: dec must be 1 (keep the trial bit)
 * while n1 sits below n1d, so inp takes n1d and inn takes n1 (the first cut had them the other way
 * and searched to 111111)
-Xlat   VIN VSS n1d n1 lat_clk lat_en dec decb latch
+Xlat   VIN VSS nd VREF lat_clk lat_en dec decb latch
 Xpass  VIN ng VOUT VSS vbn pass
 Xcout  VOUT VSS cout
 .ends ldo

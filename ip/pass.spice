@@ -9,6 +9,8 @@ XMp VOUT ng VIN VIN sg13_lv_pmos w=5u l=0.13u m=200
 * bleed: 32 units of vbn (unit finger w=1u l=2u); at VDS = 1.0 V, against the unit's ~0.2 V, DIBL adds
 * ~50 %, so ~4.8 uA at tt and >= 4 uA at ss_cold: with the divider's 1 uA the pass never carries less
 * than ~5 uA, which sets the no-load pole gmp0/(2*pi*CL) (review R2)
-XMb VOUT vbn VSS VSS sg13_lv_nmos w=1u l=2u m=32
+XMb VOUT vbb VSS VSS sg13_lv_nmos w=1u l=2u m=32
+XRb vbn vbb VSS rhigh w=0.5u l=400u b=0
+XCk vbb VIN cap_cmim w=18u l=18u
 XCw1 ng VSS cparasitic c=30f
 .ends pass

@@ -11,7 +11,7 @@
 * 3.3 nA each at Vgs = 0 (Vth ~0.13 V there). Their 1 nA reference diode then sat at Vgs = VDS =
 * 13 mV, in triode, while the units were saturated: each unit carried 2.6x its share and the
 * trim step at ff_hot was 2.8 mV (trim bench). The lv PMOS has Vth ~0.26 V at ff_hot and carries
-* 0.05 nA at Vsg = 0, so the PMOS reference diode sits near 0.1 V, saturated (docs/design-notes.md).
+* 0.05 nA at Vsg = 0, so the PMOS reference diode sits near 0.1 V, saturated (doc/design-notes.md).
 * Units w=1u l=4u: 4 um^2 each; hand estimate from the kit's PMOS Vth mismatch: sigma(Iu) ~3-4 %,
 * so the MSB against the 31 units below it differs by ~0.3 LSB (sigma): monotonic in practice.
 .subckt trimdac VIN VSS vbn t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 dac_l dac_r
@@ -42,14 +42,6 @@ XMr1 dac_r tb1 d1 VIN sg13_lv_pmos w=0.3u l=0.13u
 XMl1 dac_l t1  d1 VIN sg13_lv_pmos w=0.3u l=0.13u
 XMr0 dac_r tb0 d0 VIN sg13_lv_pmos w=0.3u l=0.13u
 XMl0 dac_l t0  d0 VIN sg13_lv_pmos w=0.3u l=0.13u
-* estimated wire loads: the unit rows and the reference line
-XCw0 gref VSS cparasitic c=10f
-XCw5 d5 VSS cparasitic c=5f
-XCw4 d4 VSS cparasitic c=3f
-XCw3 d3 VSS cparasitic c=2f
-XCw2 d2 VSS cparasitic c=1f
-XCw1 d1 VSS cparasitic c=1f
-XCw6 d0 VSS cparasitic c=1f
 .ends trimdac
 
 * unit source and its binary groups (each group is two instances of the one below)

@@ -69,7 +69,8 @@ module sar #(
   logic [1:0] rsync;
   logic       rst_n;
 
-  assign arst_n = en & bok;
+  // bok is ignored once RUN is reached: a bias dip must not restart the search without an EN edge
+  assign arst_n = en & (bok | rdy);
 
   always_ff @(posedge clk or negedge arst_n) begin
     if (!arst_n) rsync <= 2'b00;

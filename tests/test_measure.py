@@ -167,6 +167,13 @@ def test_mean_between_ramp():
 
 # ------------------------------------------------------------ benches, through the CLI
 
+def _write_cal(tmp_path, dnd):
+    with open(tmp_path / "trim_cal.dat", "w") as f:
+        f.write("code v(nd)\n")
+        for c in range(len(dnd)):
+            f.write(f"{c} {dnd[c]:.9f}\n")
+
+
 def test_bench_trim_known_lsb(tmp_path):
     v = 0.978 + 0.0007 * np.arange(64)
     v[40] += 0.0003            # one wide step (1.0 mV), the next narrow (0.4 mV)
@@ -174,6 +181,7 @@ def test_bench_trim_known_lsb(tmp_path):
         f.write("code v(vout)\n")
         for c in range(64):
             f.write(f"{c} {v[c]:.9f}\n")
+    _write_cal(tmp_path, 0.4 - 0.02 * np.arange(64))     # nd above VREF up to code 19
     rc, figs, _ = run("trim", tmp_path)
     assert rc == 0
     assert figs["lsb_mv"][0] == pytest.approx(0.7, abs=1e-4)
@@ -186,9 +194,35 @@ def test_bench_trim_falling_span_keeps_lsb_positive(tmp_path):
         f.write("code v(vout)\n")
         for c in range(64):
             f.write(f"{c} {1.022 - 0.0007 * c:.9f}\n")
+    _write_cal(tmp_path, np.full(64, -0.3))
     rc, figs, _ = run("trim", tmp_path)
     assert rc == 0 and figs["lsb_mv"][0] == pytest.approx(0.7, abs=1e-4)
     assert figs["span_mv"][0] == pytest.approx(-44.1, abs=1e-3)
+
+
+@pytest.mark.parametrize("cross,best", [(40, 31), (25, 31)])
+def test_bench_trim_calibration_code(tmp_path, cross, best):
+    # VOUT crosses 1.000 V between codes 31 and 32 (nearer 31); nd falls through VREF after `cross`
+    v = 1.0 - 0.0007 * (31.3 - np.arange(64))
+    with open(tmp_path / "trim.dat", "w") as f:
+        f.write("code v(vout)\n")
+        for c in range(64):
+            f.write(f"{c} {v[c]:.9f}\n")
+    _write_cal(tmp_path, 0.3 * np.tanh(cross + 0.5 - np.arange(64)))
+    rc, figs, err = run("trim", tmp_path)
+    assert rc == 0, err
+    assert figs["cal_code"] == [cross] and figs["best_code"] == [best]
+    assert figs["cal_error_codes"] == [cross - best]
+    assert figs["cal_vout_mv"][0] == pytest.approx(0.7 * (cross - 31.3), abs=1e-3)
+
+
+def test_bench_trim_missing_calibration_sweep_fails(tmp_path):
+    with open(tmp_path / "trim.dat", "w") as f:
+        f.write("code v(vout)\n")
+        for c in range(64):
+            f.write(f"{c} {1.0 + 0.0007 * (c - 32):.9f}\n")
+    rc, figs, err = run("trim", tmp_path)
+    assert rc != 0 and "trim_cal.dat" in err
 
 
 def test_bench_trim_missing_codes_fail(tmp_path):
@@ -370,27 +404,61 @@ def test_bench_power_up_no_pulse_fails(tmp_path):
     assert rc != 0 and "pulse" in err
 
 
-def _hold_case(tmp_path, cold=21, hot=25, applied2=None, rdy=True):
+def _power_up_search_case(tmp_path, code, rdy_high=False):
+    t = np.arange(0, 200e-6, 0.1e-6)
+    vdd = 1.2
+    vin = np.clip((t - 1e-6) / 20e-6, 0, 1) * vdd
+    v = np.where(t < 60e-6, 0.5, 1.0)
+    v = np.where((t >= 110e-6) & (t < 150e-6), 0.2, v)
+    rdy = np.where(((t >= 70e-6) & (t < 110e-6)) | (t >= 145e-6), vdd, 0.0)
+    if rdy_high:
+        rdy = np.where((t >= 112e-6) & (t < 116e-6), vdd, rdy)
+    cols = {"v(vout)": v, "v(rdy)": rdy, "v(vin)": vin}
+    for k in range(6):
+        bit = (code >> k) & 1
+        cols[f"v(xdut.c{k})"] = np.where((t >= 110e-6) & (t < 120e-6), bit * vdd, 0.0)
+    write_tran(tmp_path / "power_up.dat", t, cols)
+    (tmp_path / "power_up_times.txt").write_text(
+        f"t0 1e-6\nt_ramp 20e-6\nvdd {vdd}\nw0 100e-6\nsearch1 114e-6\nen1 120e-6\nw1 199e-6\n")
+
+
+def test_bench_power_up_pulse_in_search(tmp_path):
+    _power_up_search_case(tmp_path, 0b101100)
+    rc, f, err = run("power_up", tmp_path)
+    assert rc == 0, err
+    assert f["search_code"] == [44]
+    assert f["t_pulse_us"][0] == pytest.approx(30.0, abs=0.2)
+
+
+@pytest.mark.parametrize("code, rdy_high", [(32, False), (44, True)])
+def test_bench_power_up_pulse_outside_search_fails(tmp_path, code, rdy_high):
+    _power_up_search_case(tmp_path, code, rdy_high)
+    rc, f, err = run("power_up", tmp_path)
+    assert rc != 0 and "SEARCH" in err
+
+
+def _hold_case(tmp_path, cold=21, hot=25, applied2=None, rdy=True, late=3e-6):
     applied2 = cold if applied2 is None else applied2
-    plan = ((1, None, [1.0] * 4), (2, applied2, [1.004, 0.998, 1.001, 1.006]),
-            (3, hot, [0.996, 0.990, 0.993, 0.999]))
+    plan = ((1, None, [1.0] * 4), (2, applied2, [1.004, 0.998, 1.003, 1.006]),
+            (3, hot, [0.996, 0.990, 0.993, 0.997]))
     for k, app, lv in plan:
-        t = np.arange(0, 165.05e-6 if k > 1 else 100.05e-6, 0.1e-6)
+        t = np.arange(0, 153.05e-6 if k > 1 else 72.05e-6, 0.1e-6)
         n = t.size
         v = np.full(n, 1.0)
-        for (a, b), x in zip(((110e-6, 115e-6), (125e-6, 130e-6), (140e-6, 145e-6),
-                              (160e-6, 165e-6)), lv):
-            v = np.where((t >= a - 3e-6) & (t <= b + 1e-6), x, v)
+        for (a, b), x in zip(((97e-6, 100e-6), (111e-6, 114e-6), (126e-6, 129e-6),
+                              (150e-6, 153e-6)), lv):
+            v = np.where((t >= a - late) & (t <= b + 1e-6), x, v)
         cols = {"v(vout)": v, "v(rdy)": np.full(n, 1.2 if rdy else 0.0), "v(vin)": np.full(n, 1.2),
-                "v(fen)": np.where(t >= 100e-6, 1.2, 0.0) if app is not None else np.zeros(n)}
+                "v(fen)": np.where(t >= 74e-6, 1.2, 0.0) if app is not None else np.zeros(n)}
         for b in range(5, -1, -1):
             cols[f"v(f{b})"] = np.full(n, 1.2 * (((app or 0) >> b) & 1))
         found = (cold, hot, cold)[k - 1]
         cols.update(_bits(found, 1.2, n))
         write_tran(tmp_path / f"hold_{k}.dat", t, cols)
     (tmp_path / "hold_times.txt").write_text(
-        "t_en 5e-6\nt_read 95e-6\nt_frc 100e-6\nlo0_0 110e-6\nlo0_1 115e-6\nlo2_0 125e-6\n"
-        "lo2_1 130e-6\nhi2_0 140e-6\nhi2_1 145e-6\nhi0_0 160e-6\nhi0_1 165e-6\n")
+        "t_en 5e-6\nt_read 72e-6\nt_frc 74e-6\nlo0_c 77e-6\nlo0_0 97e-6\nlo0_1 100e-6\n"
+        "lo2_c 101e-6\nlo2_0 111e-6\nlo2_1 114e-6\nhi2_c 116e-6\nhi2_0 126e-6\nhi2_1 129e-6\n"
+        "hi0_c 130e-6\nhi0_0 150e-6\nhi0_1 153e-6\n")
 
 
 def test_bench_hold_known(tmp_path):
@@ -399,7 +467,16 @@ def test_bench_hold_known(tmp_path):
     assert rc == 0, err
     assert f["code_cold"] == [21] and f["code_hot"] == [25] and f["code_cold_again"] == [21]
     assert f["applied"] == [21, 25]
-    assert f["err_mv"] == pytest.approx([4, -2, 1, 6, -4, -10, -7, -1], abs=0.05)
+    assert f["err_mv"] == pytest.approx([4, -2, 3, 6, -4, -10, -7, -3], abs=0.05)
+    # each level arrives 3 us before its window: 94-77, 108-101, 123-116, 147-130 us
+    assert f["settle_us"] == pytest.approx([17, 7, 7, 17] * 2, abs=0.15)
+
+
+def test_bench_hold_unsettled_window_fails(tmp_path):
+    # the levels arrive 0.5 us after each window opens: VOUT is still moving there
+    _hold_case(tmp_path, late=-0.5e-6)
+    rc, f, err = run("hold", tmp_path)
+    assert rc != 0 and "not settled" in err
 
 
 def test_bench_hold_wrong_applied_code_fails(tmp_path):
@@ -456,11 +533,12 @@ def test_worst_error_window_outside_fails():
         m.worst_error(t, np.ones(11), 0.5e-6, 2e-6, 1.0)
 
 
-def test_bench_hold_ripple_counts_at_its_peak(tmp_path):
+def test_bench_hold_ripple_in_window_fails(tmp_path):
     _hold_case(tmp_path)
-    # one 18 mV dip inside window lo0
+    # one 18 mV dip inside window lo0: not a static window
     _edit_column(tmp_path / "hold_2.dat", "v(vout)",
-                 lambda t, v: v - 0.018 if abs(t - 112e-6) < 0.05e-6 else v)
+                 lambda t, v: v - 0.018 if abs(t - 98e-6) < 0.05e-6 else v)
     rc, f, err = run("hold", tmp_path)
-    assert rc == 0, err
-    assert f["err_mv"][0] == pytest.approx(4 - 18, abs=0.05)
+    assert rc != 0 and "not settled" in err
+
+

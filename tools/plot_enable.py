@@ -1,10 +1,10 @@
-"""Plot of one whole-circuit start-up for docs/enable.png (generated file: this script made it).
+"""Plot of one whole-circuit start-up for doc/enable.png (generated file: this script made it).
 
 Reads enable.dat of an enable bench run (benches/enable.sp, written by its wrdata line) and draws
 VOUT, RDY and the code bits read back from the logic over the start-up: bias start, WAIT, the six
 latch decisions, the soft ramp and RUN, then the BYP window and the 2 mA load step.
 
-Usage: build/venv/bin/python tools/plot_enable.py RUN_FOLDER docs/enable.png
+Usage: build/venv/bin/python tools/plot_enable.py RUN_FOLDER doc/enable.png
 (RUN_FOLDER is e.g. build/signoff/soktrimldo.sim.enable/spec/enable/tt; matplotlib comes from
 `make plots`, which installs it into build/venv.)
 """

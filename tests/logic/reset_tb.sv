@@ -35,6 +35,8 @@ module reset_tb;
 
   logic [16:0] unknown_mask = '0;
   logic [16:0] wrong_mask   = '0;
+  logic [5:0]  held_code;
+  int          run_resets   = 0;
 
   task automatic check(input string what);
     logic [16:0] unk, wrong;
@@ -77,7 +79,22 @@ module reset_tb;
     #100 en = 1'b0;
     #10  check("EN low in RELEASE");
 
+    // bok falls in RUN: no reset, code and rdy kept until EN falls (design review R16)
+    en = 1'b1; dec = 1'b1;
+    clocks(2 + 1 + 2 + 12 + 18 + 24 + 3);
+    if (rdy !== 1'b1) $display("note: RUN had not been reached when bok fell");
+    held_code = code;
+    #100 bok = 1'b0;
+    clocks(5);
+    bok = 1'b1;
+    clocks(5);
+    if (rdy !== 1'b1 || code !== held_code || cal !== 1'b0) begin
+      run_resets++;
+      $display("check 'bok low in RUN' at %0t ns: rdy %b code %b cal %b", $time, rdy, code, cal);
+    end
+
     $display("unknown_outputs = %0d", $countones(unknown_mask));
+    $display("bok_resets_in_run = %0d", run_resets);
     $display("wrong_reset_values = %0d", $countones(wrong_mask));
     $finish;
   end

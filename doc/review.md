@@ -3,7 +3,7 @@
 The plan's design review (design-review.md, "soktrimldo — design review of the plan", R1–R12)
 and the second review's cases (issue "Cases from a second review of the plan"; that issue asks
 for entries in doc/design_review.rst: this project keeps its review table here, in
-docs/review.md, and the cases are entered below). Each finding names the test or run that shows
+doc/review.md, and the cases are entered below). Each finding names the test or run that shows
 it handled and what that run gave. "full run" is `signoff run signoff/soktrimldo.toml` from commit
 f337fa9 (the README's results table); "`signoff sim`" runs are single benches at one corner
 made while designing, on the design of that moment. No layout is
@@ -14,7 +14,7 @@ drawn yet, so no figure here is from an extracted netlist.
 | R1 | weak drive of the pass gate both ways (peak currents were not simulated on their own) | class-AB stage 2 in ea.spice: exponential sink, current-comparator pull-up Pu (clamped one diode below VIN, trip at Iy = 6·Ir), soft-start limiter Mlim active in RELEASE only (ssb) | step bench (undershoot_mv, overshoot_mv, recover_us) at every corner | full run: undershoot 141.7 (tt), 126.9 (ss_cold), 168.3 (ff_hot) mV, row ≤ 200 met, stretch ≤ 80 missed; `signoff sim` step runs: back inside ±15 mV 3.9–4.5 µs after the release edge |
 | R2 | supply rejection thin at ss_cold | Ic ≈ 80 nA for f_u ≈ 100 kHz; bleed 32 units (≈ 4.8 µA at tt) | psrr bench at every corner; loop bench prints lg1k_db_<load> | full run: 41.1 (tt), 40.7 (ss_cold), 40.9 (ff_hot) dB, row ≥ 36 met; `signoff sim` loop runs: 37–42 dB of loop gain at 1 kHz |
 | R3 | pass in triode at 150 mV dropout | pass 200 × 5/0.13 µm, sized for 2 mA at ss_cold | dc bench: pass_vsd_margin_mv, ng_2ma_v, loadreg_mv at every corner | full run: load regulation 0.47 (tt), 0.35 (ss_cold), 2.51 (ff_hot) mV; `signoff sim` dc: VSD − VSD,sat +15 mV at ss_cold, +1.3 at tt, −22 mV at ff_hot (where the pass is strongest), ng at 2 mA 0.58–0.78 V |
-| R4 | loop window open at the corners | Ic from the f_u target; Rz of rppd. Departure: Rz is 5 kΩ, not CL/(gmp0·Cc) ≈ 60 kΩ, and the no-load lead comes from a 1.5 pF feed-forward capacitor on the divider (docs/design-notes.md, "Limit cycle after a load step") | loop bench: pm_deg at six loads, every corner | full run: 54.1–79.8 (tt), 50.1–79.6 (ss_cold), 68.2–78.5 (ff_hot) deg; row ≥ 45 met, stretch ≥ 60 missed at tt and ss_cold |
+| R4 | loop window open at the corners | Ic from the f_u target; Rz of rppd. Departure: Rz is 5 kΩ, not CL/(gmp0·Cc) ≈ 60 kΩ, and the no-load lead comes from a 1.5 pF feed-forward capacitor on the divider (doc/design-notes.md, "Limit cycle after a load step") | loop bench: pm_deg at six loads, every corner | full run: 54.1–79.8 (tt), 50.1–79.6 (ss_cold), 68.2–78.5 (ff_hot) deg; row ≥ 45 met, stretch ≥ 60 missed at tt and ss_cold |
 | R5 | rhigh bias resistor off budget at the corners | rppd degeneration in bias.spice | bias bench prints iref_na, in_na at every corner | `signoff sim` bias: line current 79 (ss_cold), 101 (tt), 142 (ff_hot) nA at VIN 1.15 V, 0.79×–1.40× |
 | R6 | divider mismatch outside the trim | two legs of 8 × 2.8/128.75 µm rhigh, 2884 µm² each, with dummies | enable and hold in the 12-sample mismatch run (vout_trimmed_mc, vout_hold_mc) | full run: −6.2 … +1.0 mV (enable, averaged windows; −6.2 … +4.0 mV with the worst instant), hold see R12; the divider's share is not separated yet |
 | R7 | trim step grows at ff_hot | pair 15/1 µm at 0.2 µA a side; PMOS DAC with Iu = Iref/130 (the NMOS DAC gave 2.8 mV at ff_hot: design notes) | trim bench at every corner: lsb_mv, step_max_mv | full run: 0.66 (tt), 0.55 (ss_cold), 0.87 (ff_hot) mV |
