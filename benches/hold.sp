@@ -1,6 +1,6 @@
 hold: soktrimldo, whole circuit: the code found at one temperature held at the other
 .param frc=0 fc5=0 fc4=0 fc3=0 fc2=0 fc1=0 fc0=0
-Vsup vsup 0 pwl(0 {vdd} 75u {vdd} 77u 1.15 114u 1.15 116u 1.30 153u 1.30)
+Vsup vsup 0 pwl(0 {vdd} 75u {vdd} 77u 1.15 119u 1.15 121u 1.30 168u 1.30)
 Rsup vsup vin 0.1
 Vref vr 0 0.5
 Rref vr vref 10k
@@ -8,7 +8,7 @@ Ven ven 0 pwl(0 0 5u 0 5.1u {vdd})
 Ren ven en 1k
 Vclk vck 0 pulse(0 {vdd} 0.5u 10n 10n 490n 1u)
 Rclk vck clk 1k
-Iload vout 0 pwl(0 0 100u 0 101u 2m 129u 2m 130u 0)
+Iload vout 0 pwl(0 0 100u 0 101u 2m 139u 2m 140u 0)
 * force inputs, high from t_frc in trans 2 and 3
 Vfen fen 0 pwl(0 0 74u 0 74.1u {frc*vdd})
 Vf5 f5 0 {fc5*vdd}
@@ -39,14 +39,14 @@ echo "lo0_c 77e-6" >> hold_times.txt
 echo "lo0_0 97e-6" >> hold_times.txt
 echo "lo0_1 100e-6" >> hold_times.txt
 echo "lo2_c 101e-6" >> hold_times.txt
-echo "lo2_0 111e-6" >> hold_times.txt
-echo "lo2_1 114e-6" >> hold_times.txt
-echo "hi2_c 116e-6" >> hold_times.txt
-echo "hi2_0 126e-6" >> hold_times.txt
-echo "hi2_1 129e-6" >> hold_times.txt
-echo "hi0_c 130e-6" >> hold_times.txt
-echo "hi0_0 150e-6" >> hold_times.txt
-echo "hi0_1 153e-6" >> hold_times.txt
+echo "lo2_0 116e-6" >> hold_times.txt
+echo "lo2_1 119e-6" >> hold_times.txt
+echo "hi2_c 121e-6" >> hold_times.txt
+echo "hi2_0 136e-6" >> hold_times.txt
+echo "hi2_1 139e-6" >> hold_times.txt
+echo "hi0_c 140e-6" >> hold_times.txt
+echo "hi0_0 165e-6" >> hold_times.txt
+echo "hi0_1 168e-6" >> hold_times.txt
 save v(vout) v(rdy) v(vin) v(fen) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0) v(xdut.c5) v(xdut.c4) v(xdut.c3) v(xdut.c2) v(xdut.c1) v(xdut.c0)
 * TRAN 1, 0 C: CALIBRATE
 reset
@@ -71,7 +71,7 @@ alterparam fc1=$&k1
 alterparam fc0=$&k0
 reset
 option temp=85
-tran 20n 153u
+tran 20n 168u
 wrdata hold_2.dat v(vout) v(rdy) v(vin) v(fen) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0) v(xdut.c5) v(xdut.c4) v(xdut.c3) v(xdut.c2) v(xdut.c1) v(xdut.c0)
 let iread = mean(time le 72u)*length(time) - 1
 let hv = 0.5*v(vin)[iread]
@@ -90,7 +90,7 @@ alterparam fc1=$&k1
 alterparam fc0=$&k0
 reset
 option temp=0
-tran 20n 153u
+tran 20n 168u
 wrdata hold_3.dat v(vout) v(rdy) v(vin) v(fen) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0) v(xdut.c5) v(xdut.c4) v(xdut.c3) v(xdut.c2) v(xdut.c1) v(xdut.c0)
 .endc
 .end

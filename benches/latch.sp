@@ -32,10 +32,10 @@ Rsup vsup vin 0.1
 
 * differential input: a constant dv plus, in the last run only, +-step/2 per side:
 * +step for the strobe at 6 us, -step at 9 us, +step at 12 and 15 us
-Vp sp 0 pwl(0 {0.25+dv/2+step/2} 7.05u {0.25+dv/2+step/2} 7.06u {0.25+dv/2-step/2}
-+ 10.05u {0.25+dv/2-step/2} 10.06u {0.25+dv/2+step/2})
-Vn sn 0 pwl(0 {0.25-dv/2-step/2} 7.05u {0.25-dv/2-step/2} 7.06u {0.25-dv/2+step/2}
-+ 10.05u {0.25-dv/2+step/2} 10.06u {0.25-dv/2-step/2})
+Vp sp 0 pwl(0 {0.5+dv/2+step/2} 7.05u {0.5+dv/2+step/2} 7.06u {0.5+dv/2-step/2}
++ 10.05u {0.5+dv/2-step/2} 10.06u {0.5+dv/2+step/2})
+Vn sn 0 pwl(0 {0.5-dv/2-step/2} 7.05u {0.5-dv/2-step/2} 7.06u {0.5-dv/2+step/2}
++ 10.05u {0.5-dv/2+step/2} 10.06u {0.5-dv/2-step/2})
 XRp sp n1 0 rhigh w=0.5u l=50u b=26
 XCp n1 0 cap_cmim w=6.2u l=6.2u
 XRn sn n1d 0 rhigh w=0.5u l=50u b=0

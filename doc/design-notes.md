@@ -1,9 +1,8 @@
 # soktrimldo design notes
 
-Each entry is a design failure met while building the first cut: what was seen, its cause and
-the fix. Figures name the run that gave them; all come from schematic netlists (no layout is
-drawn yet) through `signoff sim signoff/soktrimldo.toml BENCH --corner tt`, unless they say
-otherwise.
+Each entry is a design failure: what was seen, its cause and the fix. Figures name the run that
+gave them. All come from schematic netlists through `signoff sim signoff/soktrimldo.toml BENCH`,
+unless they say otherwise.
 
 ## Loop
 
@@ -100,18 +99,34 @@ to the VIN rail with two inverters (the first with a long PMOS) and drives that 
 calsw's EN-branch T-switch on ng, 20 µm PMOS on the pin, gets the same. After it the bias holds
 137 nA at VIN 1.30 V in the LDO, and the sequence settles at 1.0023 V.
 
-**Open: a no-load oscillation after a VIN step, and hold windows that sit in settling.** Found
-on reading the hold runs of the full sign-off run again: in the third hold transient at tt (0 C,
-code forced at 100 us, VIN 1.20 -> 1.15 V at 102-104 us, no load) VOUT swung between 0.987 and
-1.027 V with a period of about 6 us until the 2 mA load came at 116 us; the windows' averages
-(−1.8 to +4.7 mV) had hidden it. Cause not yet found; the no-load loop at low temperature after
-a line step is the place to look (the loop bench's no-load margin at ss_cold is the lowest of
-all, 50 deg, and it is a small-signal figure only). What changed: benches/measure.py now takes
-err_mv in every window as the worst instant, not the average (a row that holds VOUT within a
-band holds every instant). Re-measured on the same runs: vout_hold misses at ff_hot (−16.5 mV),
-vout_hold_mc in samples 1 (−17.6 mV) and 8 (+15.4 mV); the worst values sit in the first window
-after the forced code and the VIN step (6 us after the step) and, at tt, in the oscillation. The
-enable rows stay inside (−6.2 to +6.5 mV). Both hold rows are in signoff/pending.
+**A no-load oscillation after a VIN step, and hold windows that sat in settling (R13, R14).**
+The hold runs of the first cut showed VOUT swinging between 0.987 and 1.027 V at tt, 0 C, after a
+VIN step at no load, and the worst hold errors sat in the first window, 6 us after the step. The
+new line bench (VIN steps of 150 mV in 2 us) gave +85/-53 mV at no load, tt 0 C, and about 15 us
+to settle within 2 mV. Two causes, seen in the waveforms of ng, px and y:
+- On a VIN rise, Pu lifts ng only to px, one Mpd drop below VIN. Mpd is a 1/25 replica of the pass,
+  so there the pass still carries about 25 times Pu's current, a little less than its no-load
+  current, and VOUT falls only at (bleed + divider - pass)/CL, about 12 mV/us.
+- On a VIN fall, n1 ran 0.5 V above its rest and the exponential sink pulled ng about 60 mV past
+  its mark, so VOUT overshot by 83 mV after its 53 mV dip.
+
+Tried on copies of the line deck at tt 0 C (none kept): Mpd 80, 120 and 400 um (the widest rang
+without end, 120 um settled in 30 us), no clamp at all (limit cycle), Pu 0.5/0.5 and 0.3/1 um (no
+change), and an NMOS discharge on VOUT switched from y (0.5, 1 and 2 um wide: all three
+oscillated, since it is one more bang-bang path in the loop). Kept:
+- Rdeg, about 100 kohm of rppd under Mcs, caps the sink near 5 uA (the architecture's peak).
+  The VIN-fall overshoot fell from 83 to 50 mV. Rdeg raised n1 by Ic*Rdeg and so A1 (Mcg's
+  source): f_u rose and the no-load margin at ss_cold fell to 44.9 deg. Mcs went from 1.0 to
+  1.2 um wide to bring n1 back (1.4 um gave 37 dB of loop gain at 1 kHz, too little for psrr).
+- Ck (0.5 pF) and Rb (about 1.1 Mohm of rhigh) feed VIN steps into the bleed's gate. A rise then
+  sinks some 20 uA more from VOUT for about 2 us. The up-step peak fell from 85 to 47 mV.
+
+After both: the line bench at the three corners gives -52 to +60 mV and VOUT back inside
++-15 mV within 10.1 us; the loop's margin is 58 deg or more. The pass is still cut only slowly
+at no load, so the line rows take their limits from this (+-80 mV, 15 us).
+
+The hold bench now opens each window 15 to 25 us after the last change and fails the run unless
+VOUT has settled within 1 mV there; it prints the settling time (hold at tt: 3.2 to 18.5 us).
 
 ## Calibration
 
@@ -134,10 +149,36 @@ Fix: Mcs 1/25 µm, chosen from operating points at tt, ff_hot and ss_cold so tha
 n1 − n1d stays within 6 mV of the calibration's (0.5/10 µm matched at tt but missed by 28 mV at
 ff_hot). Closed loop at code 32: VOUT 0.9997, 1.0011 and 0.9996 V at tt, ff_hot, ss_cold.
 
-**Residual after trim.** At tt without mismatch the search leaves VOUT 2.5 mV high (about 3 LSB)
-where the untrimmed error is 5.6 mV. The calibration sees only stage 1 with ng held at VIN; the
-common source's systematic offset and the divider appear only with the loop closed. Within the
-budget of architecture.md (systematic 0.6 mV, latch 1.5 mV); not yet split into its parts.
+**The calibration balanced the wrong point (R18).** In the first cut the latch compared n1 with
+n1d while calsw held ng at VIN, but the closed loop regulates where the common source Mcs carries
+Ic, about 11 mV of n1 - n1d away. The search therefore landed about 3 codes low (code 29 and
+-2.3 mV at tt without mismatch, where mid-scale gave -0.3 mV). Fix: the latch reads the second
+stage. Mic and Mcs share a node nd, which a gate (Mgp/Mgn) joins to ng except while cal is high.
+In calibration nd is then the high-gain output of Mcs against Ic, and the latch compares it with
+VREF. The trim bench prints the calibration's balance code (codes forced in calibration) against
+the closed loop's best: 32/32 at tt, 32/32 at ss_cold, 33/28 at ff_hot. Enable at tt: code 32,
++0.25 mV. At ff_hot the no-load ng rests 74 mV below VIN, where Mic leaves saturation, while the
+calibration judges nd at 0.5 V; the 5-code miss (+4.3 mV at no load, +1.4 mV at 2 mA) is listed
+in signoff/pending. A threshold that follows VIN - 0.35 V (vbp) would centre the balance between
+no load and 2 mA at every corner, but needs a latch with an NMOS input pair.
+
+**A held code far from mid-scale (R15).** The trim step is 2 Iu/gm1, which follows n UT, while
+a mismatch offset does not. The hold_edge bench sends the code near an end of the range with an
+input offset of +-7 mV (codes 7 to 58), finds it at 0 C or 85 C and applies it at the other:
+-5.1 to +8.6 mV over the three corners. The held-code budget at VOUT, worst case:
+
+- temperature drift of the correction at the range's edge: 6 to 8 mV (hold_edge);
+- divider ratio, 3 sigma, outside the trim: 2 mV;
+- calibration point, up to +4.3 mV at ff_hot with no load;
+- quantisation: 0.5 mV.
+
+That is about 15 mV if all add at one corner. A mismatch offset of 3 sigma (about 6 mV at the
+input) uses 0.6 of the range and so about 0.6 of the drift term, which leaves 3 to 4 mV of margin
+in practice. The code cannot follow the temperature, since it is frozen until EN falls.
+
+**bok in the reset (R16).** The logic's reset was en & bok, so a bias dip in RUN would restart the
+search without an EN edge. It is now en & (bok | rdy): bok is ignored once RUN is reached. The
+Icarus test drops bok for five clocks in RUN and checks that code, cal and rdy are kept.
 
 ## Benches and measurement
 
