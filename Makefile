@@ -8,7 +8,7 @@ RTL       := rtl/sar.sv
 COSIM_RTL := $(RTL) rtl/sar_cosim.sv
 VLNG_DIR  := build/vlnggen
 
-.PHONY: all cosim lint logic-reset clean run test pytest venv plots
+.PHONY: all cosim lint logic-reset clean run test pytest venv plots sweep-rz-bleed
 
 SIGNOFF_CFG := signoff/soktrimldo.toml
 VENV        := build/venv
@@ -79,6 +79,10 @@ test: cosim pytest lint logic-reset
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 	signoff run $(SIGNOFF_CFG)
+
+# Loop margin over Rz and the bleed (doc/rz-bleed-sweep.md, generated); about 15 minutes on 3 cores
+sweep-rz-bleed:
+	python3 tools/sweep_rz_bleed.py
 
 clean:
 	rm -rf build/sar_cosim.so $(VLNG_DIR) build/logic $(VENV)

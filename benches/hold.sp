@@ -6,7 +6,9 @@ Vref vr 0 0.5
 Rref vr vref 10k
 Ven ven 0 pwl(0 0 5u 0 5.1u {vdd})
 Ren ven en 1k
-Vclk vck 0 pulse(0 {vdd} 0.5u 10n 10n 490n 1u)
+* The clock stops after 80 cycles, once the forced code is applied: the held code needs none,
+* and the clock's feedthrough in RUN is judged by enable
+Vclk vck 0 pulse(0 {vdd} 0.5u 10n 10n 490n 1u 80)
 Rclk vck clk 1k
 Iload vout 0 pwl(0 0 100u 0 101u 2m 139u 2m 140u 0)
 * force inputs, high from t_frc in trans 2 and 3

@@ -30,7 +30,8 @@ echo "w1 205e-6" >> power_up_times.txt
 echo "en2 220.1e-6" >> power_up_times.txt
 echo "w2 295e-6" >> power_up_times.txt
 save v(vout) v(rdy) v(vin) v(xdut.c5) v(xdut.c4) v(xdut.c3) v(xdut.c2) v(xdut.c1) v(xdut.c0)
-tran 20n 295u
+* the step may grow to 0.5 us between clock edges (t_us and t_pulse_us unchanged against 20 ns)
+tran 20n 295u 0 0.5u
 wrdata power_up.dat v(vout) v(rdy) v(vin) v(xdut.c5) v(xdut.c4) v(xdut.c3) v(xdut.c2) v(xdut.c1) v(xdut.c0)
 .endc
 .end

@@ -1,10 +1,4 @@
-"""Results table for README.md (generated text: this script writes it between the markers
-<!-- results --> and <!-- /results --> in README.md).
-
-Reads the locked rows (signoff/soktrimldo.limits.toml) and a sign-off run's values
-(build/signoff/soktrimldo/spec/values.csv, written by `signoff run signoff/soktrimldo.toml`) and
-prints, for each row, its limit and the range of its figure at each corner, the mismatch samples
-apart, with the netlist the run simulated and the row's status in that run's report.json.
+"""Results table for README.md, written between <!-- results --> and <!-- /results -->.
 
 Usage: python3 tools/results_table.py [VALUES_CSV] [--write README.md]
 """
@@ -14,7 +8,7 @@ import os
 import sys
 import tomllib
 
-LIMITS = "signoff/soktrimldo.limits.toml"
+LIMITS = ("signoff/soktrimldo.limits.toml", "signoff/soktrimldo.toml")
 VALUES = "build/signoff/soktrimldo/spec/values.csv"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
@@ -24,8 +18,10 @@ def fmt(x):
 
 
 def table(values_csv):
-    with open(LIMITS, "rb") as f:
-        rows = tomllib.load(f)["spec"]
+    rows = []
+    for path in LIMITS:
+        with open(path, "rb") as f:
+            rows += tomllib.load(f).get("spec", [])
     seen = {}
     with open(values_csv, newline="") as f:
         for rec in csv.DictReader(f):
