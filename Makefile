@@ -65,7 +65,7 @@ plots: venv
 
 # The main job: one whole-circuit start-up at typical (every analog block on transistors, the
 # logic through d_cosim). Fails unless the row function_tt is met.
-run: cosim
+run: cosim layout
 	mkdir -p build
 	signoff sim $(SIGNOFF_CFG) enable --corner tt --samples 0 --at vdd=1.2 | tee build/run.log
 	@grep -E '^enable tt' build/run.log | tr ',' '\n' \
@@ -75,9 +75,10 @@ run: cosim
 
 # Every test, then the project's sign-off. Its last line is the verdict: only SIGNOFF PASS is
 # signed off; SIGNOFF OPEN (exit 0) means that all that failed is on signoff/pending.
-test: cosim pytest lint logic-reset
+test: cosim pytest lint logic-reset layout rules
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
+	signoff run signoff/core.toml
 	signoff run $(SIGNOFF_CFG)
 
 # Loop margin over Rz and the bleed (doc/rz-bleed-sweep.md, generated); about 15 minutes on 3 cores

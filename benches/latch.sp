@@ -1,36 +1,17 @@
 latch: offset, kickback, decision time and off current of the calibration comparator
-*
-* Source: inp = 0.25 V + dv/2 through 4.4 Mohm of rhigh with 60 fF of cap_cmim at the pin
-* (n1: the amplifier's first-stage output), inn = 0.25 V - dv/2 through 0.17 Mohm of rhigh
-* and 60 fF (n1d: the mirror diode node). The rhigh adds its own distributed capacitance,
-* so n1 settles with about 0.55 us rather than 0.24 us.
-* Transient accuracy: the decision rests on a few fF of sampled charge, and with ngspice's
-* default charge tolerance (1e-14 C) it moved by a millivolt with the time step and was not
-* even monotonic in dv; chgtol = 1e-17 makes it independent of the step (checked at 0.2,
-* 1 and 5 ns).
-* VIN through 0.1 ohm; clk and en as CMOS levels through 1 kohm with 10 ns edges, in the
-* pattern of the calibration logic: en rises, then a 1 us strobe every third 1 us clock.
-* q and qb each drive one inverter of the kit's inv_1 size (the logic's input).
-*
-* Figures:
-*   offset_mv     dv at which q flips, by bisection over 14 short runs (resolution ~2 uV)
-*   tdec_ns       clk rising (50 %) to q rising (50 %) with dv = offset + 1 mV
-*   wrong         decisions that differ from the sign of dv - offset in four strobes at
-*                 +1, -1, +1, +1 mV about the offset, q read as clk falls (should be 0)
-*   kick_mv       largest excursion of n1 over one strobe (switch opening and closing)
-*   kick_held_mv  the same on the latch's own input gp, behind the switch (for contrast)
-*   res_uv        change of n1 - n1d from just before a strobe to two clocks after it:
-*                 what the next strobe sees of this one
-*   shift_uv      n1 - n1d less the source's dv while tracking: the latch's leakage into
-*                 n1 through the closed switch (a static error at the amplifier output)
-*   iavg_na       VIN current averaged over one 3 us strobe cycle with en high
-*   iq_off_na     VIN current with en low (clk low), averaged over 1 us
+
+* The decision rests on a few fF of sampled charge: with the default chgtol (1e-14 C) it moved by a
+* millivolt with the time step, so chgtol is 1e-17 (the result then holds at 0.2, 1 and 5 ns).
+* offset_mv comes from a bisection of 14 short runs; wrong counts decisions against the sign of
+* dv - offset in four strobes at +-1 mV about it.
 
 .param dv=0 step=0
 Vsup vsup 0 {vdd}
 Rsup vsup vin 0.1
 
-* differential input: a constant dv plus, in the last run only, +-step/2 per side:
+* SOURCE
+* inp stands for nd (the second stage's output in calibration, high impedance) and inn for VREF
+* (0.5 V through 10 kohm); both at 0.5 V, a constant dv plus, in the last run only, +-step/2 a side:
 * +step for the strobe at 6 us, -step at 9 us, +step at 12 and 15 us
 Vp sp 0 pwl(0 {0.5+dv/2+step/2} 7.05u {0.5+dv/2+step/2} 7.06u {0.5+dv/2-step/2}
 + 10.05u {0.5+dv/2-step/2} 10.06u {0.5+dv/2+step/2})

@@ -1,26 +1,8 @@
-* calsw: calibration switches of soktrimldo.
-*
-* inn <- vref while cal = 1 (amplifier inputs shorted: it sees only its offset),
-* inn <- fb   while cal = 0 (loop closed). inn is a MOS gate: no DC current flows.
-* ng  <- VIN  while cal = 1 or en = 0, so the pass device is off during the search
-*             and, through the en branch, without any clock when EN is low.
-*
-* Each ng pull-up is a T-switch: two series PMOS sharing one gate, with a weak NMOS that
-* pulls their middle node to VSS when they are off. The PMOS next to ng then sits with its
-* gate at VIN and its source (ng) below it: with ng 0.3 V or more below VIN only junction
-* leakage reaches ng (0.14 nA at ff_hot in the first cut's estimate), where a single PMOS of
-* the same on-resistance at Vsg = 0 leaks 5..6 nA. At no load and ff_hot, though, ng rests
-* only 0.08-0.12 V below VIN, so that device is also long (see below). The middle-node NMOS
-* shares the PMOS gate, so the T-switch needs no
-* inverted control: on the cal branch its gate is calb, on the en branch it is the EN pin.
-*
-* Ports: VIN VSS supplies; fb (divider tap) and vref (0.5 V, via 10 kohm) inputs; inn the
-* amplifier's inverting gate; cal/calb CMOS levels from kit cells; ng the pass gate; en the
-* EN pin level (1 kohm, 100 ns edges), restored to VIN by two inverters before the T-switch.
-
+* calsw: calibration switches, inn between fb and VREF and the pass gate held at VIN
 .subckt calsw VIN VSS fb vref inn cal calb ng en
 
-* --- inn selection: transmission gates, both 0.5 V signals. NMOS carries the on-state
+* INN SELECTION
+* Transmission gates, both 0.5 V signals. NMOS carries the on-state
 * (Vgs 0.65..0.8 V, about 5 kohm with the PMOS beside it); the PMOS half (Vsg ~0.5 V) adds
 * the opposite charge at the cal edge so the injection into inn partly cancels.
 * L = 0.25 um on the NMOS: in calibration fb may sit at 0 V, and the off fb-switch then
@@ -30,7 +12,9 @@ XPr inn calb vref VIN sg13_lv_pmos w=1u   l=0.13u
 XNf inn calb fb   VSS sg13_lv_nmos w=0.5u l=0.25u
 XPf inn cal  fb   VIN sg13_lv_pmos w=1u   l=0.13u
 
-* --- ng pull-up, cal branch (on while calb = 0). 20 um / 0.13 um in series with 20 um / 0.5 um:
+* NG PULL-UP, CALIBRATION
+* T-switch: two series PMOS on one gate, the middle node pulled to VSS while off, so the device on
+* ng sees only junction leakage. On while calb = 0. 20 um / 0.13 um in series with 20 um / 0.5 um:
 * about 600 ohm at ss_cold (hand estimate), so a sink of a few uA from the second stage drops a few
 * mV (its peak sink was not simulated on its own).
 * The device on ng is 0.5 um long: with the loop running at no load ng rests only 0.08-0.12 V
@@ -45,7 +29,8 @@ XPc2 ng calb mc  VIN sg13_lv_pmos w=20u l=0.5u ng=4
 * and limits the brief ng discharge while calb rises through both thresholds.
 XNc  mc calb VSS VSS sg13_lv_nmos w=0.3u l=1u
 
-* --- ng pull-up, EN branch (on while en = 0): the same T-switch, its gate the EN pin level restored
+* NG PULL-UP, EN LOW
+* On while en = 0: the same T-switch, its gate the EN pin level restored
 * to VIN by two inverters. EN high may sit 0.15 V below VIN (the enable bench's VIN step): on the
 * pin itself these 20 um PMOS would see Vsg = 0.15 V. The first inverter's PMOS is long to keep
 * its own leakage in that state small (not simulated on its own).
@@ -57,7 +42,7 @@ XPe1 me enr VIN VIN sg13_lv_pmos w=20u l=0.13u ng=4
 XPe2 ng enr me  VIN sg13_lv_pmos w=20u l=0.5u ng=4
 XNe  me enr VSS VSS sg13_lv_nmos w=0.3u l=1u
 
-* wire loads (estimates) on the internal nets
+* WIRE LOADS
 XCwc mc VSS cparasitic c=3f
 XCwe me VSS cparasitic c=3f
 XCwi enb VSS cparasitic c=2f

@@ -1,32 +1,4 @@
-// sar: calibration logic of soktrimldo.
-//
-// At every enable it trims the error amplifier's offset by a successive-approximation search,
-// then closes the loop and freezes the code until EN falls.
-//
-//   OFF      one clock after the reset is released
-//   WAIT     WAIT_CLKS clocks of VIN good (vok); the count restarts while vok is low
-//   SEARCH   loads 100000, then six bits MSB first, three clocks a bit:
-//              A  the trial bit is set (and the bit before it kept or cleared from dec)
-//              B  settle
-//              C  strobe: lat_clk high for this one clock
-//            dec is sampled at the rising clk edge that ends C, while lat_clk is still high
-//            (the latch holds its decision in its set/reset stage; lat_clk falls one
-//            clock-to-output delay after that edge, so the hold time is met by construction).
-//            The decided bit shows in the next clock, together with the next trial bit.
-//   RELEASE  the loop closes with the soft-start limit; REL_CLKS clocks
-//   RUN      rdy high; code frozen until EN falls
-//
-// lat_en is high in SEARCH only. The first strobe comes two clocks after it rises, the same
-// settling time that every trial bit gets after the code changes.
-//
-// Reset: en low or bok low clears the two reset flops asynchronously; every other flop is
-// reset asynchronously by their output and leaves reset on the second clk edge after en and
-// bok are both high (asynchronous assertion, synchronous release). vok comes from an analog
-// comparator and passes two flops; dec is produced by the latch from this logic's own strobe
-// and is sampled directly. byp is a static test pin: while it is high, trim is mid-scale in
-// every state.
-//
-// Every output is a flop, except trim, which is the code register or mid-scale (byp).
+// Calibration logic of soktrimldo: trims the amplifier's offset at every enable, then holds the code.
 
 module sar #(
   parameter int unsigned WAIT_CLKS = 12,  // VIN good for this many clocks before SEARCH
@@ -64,7 +36,8 @@ module sar #(
     PH_STROBE = 2'd2    // C: lat_clk high
   } phase_t;
 
-  // ---- reset: asynchronous assertion, release on the second clk edge
+  // RESET
+  // Asserted asynchronously by en low (or bok low before RUN), released on the second clk edge.
   logic       arst_n;
   logic [1:0] rsync;
   logic       rst_n;
@@ -79,7 +52,7 @@ module sar #(
 
   assign rst_n = rsync[1];
 
-  // ---- vok synchroniser
+  // VOK SYNCHRONISER
   logic [1:0] vsync;
   logic       vok_s;
 
@@ -90,7 +63,9 @@ module sar #(
 
   assign vok_s = vsync[1];
 
-  // ---- state machine
+  // STATE MACHINE
+  // SEARCH takes three clocks a bit: set the trial bit, settle, strobe. dec is sampled at the edge
+  // that ends the strobe, while lat_clk is still high and the latch holds its decision.
   state_t        state;
   phase_t        phase;
   logic [CW-1:0] cnt;    // WAIT and RELEASE clocks

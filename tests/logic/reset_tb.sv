@@ -1,18 +1,4 @@
-// reset_tb: the calibration logic starts from unknown (X) and must reach a known state on
-// reset alone (design review R10). Run by tests/logic/reset_test.sh under Icarus, which
-// starts every flop and every undriven input at X (Verilator would start them at 0).
-//
-// Checks, each right after a reset is asserted:
-//   1  EN low, every other input still X, no clock edge yet (asynchronous assertion)
-//   2  the same after five clocks with EN low and the other inputs known
-//   3  bok low in the middle of the search (EN high)
-//   4  EN low in RELEASE
-// At each check every output bit must be 0 or 1, and equal to its reset value.
-//
-// Prints
-//   unknown_outputs = N     output bits (of 17) found unknown at any check
-//   wrong_reset_values = N  output bits found known but not at their reset value
-// and a line per offending check.
+// Reset test of the calibration logic: from unknown, every output must reach its reset value.
 
 `timescale 1ns / 1ps
 

@@ -11,28 +11,32 @@ and wake-up logic of an edge inference accelerator while the rest of the die sle
   amplifier's inputs to VREF and reads a latch, the loop is released with a soft start, and RDY
   rises. The code stays frozen until the next enable, whatever the temperature does.
 
-Status: first cut on transistors. Every analog block is a hand-written SPICE subcircuit; the
-calibration logic is SystemVerilog, run inside the whole-circuit ngspice bench through d_cosim
-(Verilator). Nothing is drawn yet; the real-number model, the logic's flow and the datasheet are
-not built. What is not met or not built is listed in `signoff/pending`.
+Every analog block is a hand-written SPICE subcircuit on the kit's devices. The calibration logic
+is SystemVerilog, run inside the whole-circuit ngspice benches through d_cosim (Verilator) behind
+the kit's standard cells. The core (error amplifier, trim DAC, compensation and divider) is drawn
+by a klayout.db script, and every row simulates its extracted netlist. The real-number model,
+the logic's own bench and flow, and the datasheet are not built yet. What is not met or not
+built is listed in `signoff/pending`.
 
 ## Block diagram
 
 ```
-            VIN ─────────────┬──────────────────────────────┬──────────────┐
-                             │                              │              │
-   EN ──► bias ─ vbp/vbn ──► ea (stage 1 ─ trimdac ─ stage 2, class-AB) ─ ng ─► pass ──┬──► VOUT
-           │ bok             ▲ inp = VREF     ▲ inn                         │          │
-           ▼                 │                │                comp (Cc+Rz, VOUT─ng)  cout 100 pF
-   VREF ─► vgood ─ vok       │       calsw ◄──┴── fb ◄── divider (1 MΩ rhigh, Cff) ◄───┘
-                             │        │ (cal: inn←VREF, ng←VIN; run: inn←fb)
-                 n1, n1d ──► latch ─ dec
+            VIN ─────────────┬──────────────────────────────────┬──────────────┐
+                             │                                  │              │
+   EN ──► bias ─ vbp/vbn ──► ea (stage 1 ─ trimdac ─ stage 2, class-AB) ─ ng ─► pass + bleed ─┬─► VOUT
+           │ bok             ▲ inp = VREF     ▲ inn       │ nd                 │               │
+           ▼                 │                │           │       comp (Cc+Rz, VOUT─ng)   cout 100 pF
+   VREF ─► vgood ─ vok       │       calsw ◄──┴── fb ◄────┼─ divider (1 MΩ rhigh, Cff) ◄──┘
+                             │        │ (cal: inn←VREF, ng←VIN, nd apart; run: inn←fb)
+                 VREF, nd ──► latch ─ dec
                                       │
    CLK ──► sar_logic (rtl/sar.sv via d_cosim, kit std cells) ─► t[5:0], cal, ss, lat_*, RDY
 ```
 
 One block a file under `ip/`: bias, vgood, ea, trimdac, comp, divider, pass, cout, latch,
 calsw (leaves); core, ldo, soktrimldo (wiring only); sar_logic (the logic behind kit cells).
+In calibration the latch compares nd, the second stage's output kept apart from the pass gate,
+with VREF, so the search balances the point at which the closed loop regulates.
 
 ## Results
 
@@ -93,11 +97,11 @@ release.
 ## Commands
 
 Tools this project needs, all on the machine: `signoff` (the project's sign-off command),
-ngspice with the kit's OSDI models, Verilator (for d_cosim), Icarus Verilog, GNU make, Python 3
-with NumPy; pytest is installed into build/venv by `make`.
+ngspice with the kit's OSDI models, Verilator (for d_cosim), Icarus Verilog, KLayout with its
+Python module, GNU make, Python 3 with NumPy; pytest is installed into build/venv by `make`.
 
     make run     # the main job: the whole circuit at typical (enable bench, tt, VIN 1.2 V); prints VOUT
-    make test    # measurement tests, logic lint and reset test, then: signoff run signoff/soktrimldo.toml
+    make test    # tests, logic lint and reset test, layout and its rules, then both signoff runs
 
 `make test` ends with the sign-off's verdict. Its last line says what is signed off: **only
 SIGNOFF PASS is signed off.** SIGNOFF OPEN means every failing item is on `signoff/pending`,
@@ -110,8 +114,14 @@ While designing, one bench at one corner:
 
 - `ip/*.spice` blocks; `rtl/sar.sv` the calibration logic, `rtl/sar_cosim.sv` its d_cosim wrapper
   (bench-only force inputs for the hold bench).
+- `layout/core.py` draws the core (`make layout`, build/gds/core.gds); `layout/rules.py` measures
+  LU.b and the wide-metal spacing on it (`make rules`).
 - `benches/*.sp` ngspice decks; `benches/measure.py` and `benches/post/bias.py` their
-  measurements; `tests/` their tests and the logic's reset test.
-- `signoff/soktrimldo.toml` cells, benches and options; `signoff/soktrimldo.limits.toml` an equal
-  copy of the specification's locked rows; `signoff/pending` what is open.
-- `doc/design-notes.md` design failures with cause and fix; `doc/review.md` the review table.
+  measurements; `tests/` their tests, the layout rules' tests and the logic's reset test;
+  `tests/faults/` the planted faults.
+- `signoff/soktrimldo.toml` (kind models: every row, the core extracted) and `signoff/core.toml`
+  (kind analog: DRC, LVS and the loop on the extracted core) with equal copies of the locked
+  limits files; `signoff/pending` what is open.
+- `doc/design-notes.md` design failures with cause and fix; `doc/design_review.rst` the review
+  table; `doc/crossings.md` the crossings; `doc/rz-bleed-sweep.md` the loop margin against Rz and
+  the bleed (`make sweep-rz-bleed`).

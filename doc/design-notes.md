@@ -43,7 +43,7 @@ limited common source with a second sink on that node, Rz of 5 kΩ alone, 20 kΩ
 small Pu, and the feed-forward capacitor with three clamp-diode sizes. Only the feed-forward
 capacitor together with the clamp removed the limit cycle; the 10/0.2 µm clamp gave the shortest
 recovery (7 µs against 12 and 22 µs). This departs from architecture.md's "Rz ≈ CL/(gmp0·Cc)";
-doc/review.md lists the departure under R4.
+doc/design_review.rst lists the departure under R4.
 
 **No-load phase margin −9 deg at ff_hot.** After the limit-cycle fix the loop bench at ff_hot
 (VIN 1.15 V) gave −9 deg with no load and 55 dB of loop gain at 1 kHz where the other loads gave
