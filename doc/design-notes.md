@@ -180,6 +180,25 @@ in practice. The code cannot follow the temperature, since it is frozen until EN
 search without an EN edge. It is now en & (bok | rdy): bok is ignored once RUN is reached. The
 Icarus test drops bok for five clocks in RUN and checks that code, cal and rdy are kept.
 
+## Layout
+
+**How signoff finds the core's children for LVS.** The drawn core is listed alone, and
+ip/core.spice brings its children with `.include "ea.spice"` (and trimdac, comp, divider) above
+its `.subckt`. signoff resolves a relative include next to the including file, and LVS matches
+the flat extraction against that hierarchy; without the includes it stops with "the schematic of
+... has no .subckt ...". This was settled on a two-resistor test layout first, where a wrong
+connection failed LVS as it should. ngspice resolves the includes the same way, so the decks that
+include ip/core.spice still run, and signoff replaces the core's definition with the extraction.
+
+**Phase margin 48 deg with the first top-level wiring.** The first extracted core gave 48 deg
+at tt with no load (64 on the schematic). n1, the first stage's high-impedance output, carried
+122 fF of wiring against a budget of 60 fF. The tracks were shortened and spaced and ea was moved
+up against the DAC, which brought n1 to 45.5 fF. Extracted core now: 63.4 (tt), 66.5 (ss_cold)
+and 71.1 (ff_hot) deg (`signoff run signoff/core.toml`).
+
+**Resistors drawn straight.** With bends the rppd PCell's `l` is per leg, so Rdeg and Rz are
+drawn as straight segments in series (four of 47.5 um, two of 38.45 um), each a PCell.
+
 ## Benches and measurement
 
 **A measurement run in the wrong folder.** signoff starts a post script in the project's root;
