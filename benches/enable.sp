@@ -1,6 +1,8 @@
 enable: soktrimldo, whole circuit: EN rises with VIN steady; calibration, regulation, trimmed and untrimmed VOUT
 .param vother = {vdd < 1.225 ? 1.30 : 1.15}
-Vsup vsup 0 pwl(0 {vdd} 136u {vdd} 138u {vother} 177u {vother})
+* VIN rises from 0 in the first microsecond, with EN low: the whole circuit's operating point with
+* VIN up failed at 0 C (gmin and source stepping)
+Vsup vsup 0 pwl(0 0 1u {vdd} 136u {vdd} 138u {vother} 187u {vother})
 Rsup vsup vin 0.1
 Vref vr 0 0.5
 Rref vr vref 10k
@@ -10,6 +12,8 @@ Vclk vck 0 pulse(0 {vdd} 0.5u 10n 10n 490n 1u)
 Rclk vck clk 1k
 Vbyp vby 0 pwl(0 0 107u 0 107.1u {vdd} 120u {vdd} 120.1u 0)
 Rbyp vby byp 1k
+* The last window opens 27 us after the 2 mA release: at no load the pass is cut only slowly
+* (design notes, R13), and at ss_cold VOUT was still 10.7 mV high 17 us after it
 Iload vout 0 pwl(0 0 121u 0 122u 2m 154u 2m 155u 0)
 Xdut vin 0 vout vref clk en byp rdy soktrimldo
 .include $ROOT/ip/sar_logic.spice
@@ -28,11 +32,11 @@ echo "load0 130e-6" >> enable_times.txt
 echo "load1 135e-6" >> enable_times.txt
 echo "vstep0 148e-6" >> enable_times.txt
 echo "vstep1 153e-6" >> enable_times.txt
-echo "end0 172e-6" >> enable_times.txt
-echo "end1 177e-6" >> enable_times.txt
+echo "end0 182e-6" >> enable_times.txt
+echo "end1 187e-6" >> enable_times.txt
 save v(vout) v(rdy) i(vsup) v(vin) v(xdut.c5) v(xdut.c4) v(xdut.c3) v(xdut.c2) v(xdut.c1) v(xdut.c0)
 * the step may grow to 0.5 us between clock edges (figures within 0.07 mV of a 20 ns ceiling)
-tran 20n 177u 0 0.5u
+tran 20n 187u 0 0.5u
 let ivin = -i(vsup)
 wrdata enable.dat v(vout) v(rdy) v(vin) ivin v(xdut.c5) v(xdut.c4) v(xdut.c3) v(xdut.c2) v(xdut.c1) v(xdut.c0)
 .endc

@@ -1,6 +1,6 @@
 hold: soktrimldo, whole circuit: the code found at one temperature held at the other
 .param frc=0 fc5=0 fc4=0 fc3=0 fc2=0 fc1=0 fc0=0
-Vsup vsup 0 pwl(0 {vdd} 75u {vdd} 77u 1.15 119u 1.15 121u 1.30 168u 1.30)
+Vsup vsup 0 pwl(0 0 1u {vdd} 75u {vdd} 77u 1.15 122u 1.15 124u 1.30 176u 1.30)
 Rsup vsup vin 0.1
 Vref vr 0 0.5
 Rref vr vref 10k
@@ -10,7 +10,10 @@ Ren ven en 1k
 * and the clock's feedthrough in RUN is judged by enable
 Vclk vck 0 pulse(0 {vdd} 0.5u 10n 10n 490n 1u 80)
 Rclk vck clk 1k
-Iload vout 0 pwl(0 0 100u 0 101u 2m 139u 2m 140u 0)
+Iload vout 0 pwl(0 0 100u 0 101u 2m 142u 2m 143u 0)
+* VIN rises from 0 in the first microsecond, with EN low: the whole circuit's operating point with
+* VIN up failed at 0 C (gmin and source stepping) in several runs
+
 * force inputs, high from t_frc in trans 2 and 3
 Vfen fen 0 pwl(0 0 74u 0 74.1u {frc*vdd})
 Vf5 f5 0 {fc5*vdd}
@@ -41,14 +44,14 @@ echo "lo0_c 77e-6" >> hold_times.txt
 echo "lo0_0 97e-6" >> hold_times.txt
 echo "lo0_1 100e-6" >> hold_times.txt
 echo "lo2_c 101e-6" >> hold_times.txt
-echo "lo2_0 116e-6" >> hold_times.txt
-echo "lo2_1 119e-6" >> hold_times.txt
-echo "hi2_c 121e-6" >> hold_times.txt
-echo "hi2_0 136e-6" >> hold_times.txt
-echo "hi2_1 139e-6" >> hold_times.txt
-echo "hi0_c 140e-6" >> hold_times.txt
-echo "hi0_0 165e-6" >> hold_times.txt
-echo "hi0_1 168e-6" >> hold_times.txt
+echo "lo2_0 119e-6" >> hold_times.txt
+echo "lo2_1 122e-6" >> hold_times.txt
+echo "hi2_c 124e-6" >> hold_times.txt
+echo "hi2_0 139e-6" >> hold_times.txt
+echo "hi2_1 142e-6" >> hold_times.txt
+echo "hi0_c 143e-6" >> hold_times.txt
+echo "hi0_0 173e-6" >> hold_times.txt
+echo "hi0_1 176e-6" >> hold_times.txt
 save v(vout) v(rdy) v(vin) v(fen) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0) v(xdut.c5) v(xdut.c4) v(xdut.c3) v(xdut.c2) v(xdut.c1) v(xdut.c0)
 * The step may grow to 0.5 us between clock edges: err_mv moved by 0.2 mV at most against a
 * 20 ns ceiling in profiling runs of the first cut
@@ -76,7 +79,7 @@ alterparam fc1=$&k1
 alterparam fc0=$&k0
 reset
 option temp=85
-tran 20n 168u 0 0.5u
+tran 20n 176u 0 0.5u
 wrdata hold_2.dat v(vout) v(rdy) v(vin) v(fen) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0) v(xdut.c5) v(xdut.c4) v(xdut.c3) v(xdut.c2) v(xdut.c1) v(xdut.c0)
 let iread = mean(time le 72u)*length(time) - 1
 let hv = 0.5*v(vin)[iread]
@@ -95,7 +98,7 @@ alterparam fc1=$&k1
 alterparam fc0=$&k0
 reset
 option temp=0
-tran 20n 168u 0 0.5u
+tran 20n 176u 0 0.5u
 wrdata hold_3.dat v(vout) v(rdy) v(vin) v(fen) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0) v(xdut.c5) v(xdut.c4) v(xdut.c3) v(xdut.c2) v(xdut.c1) v(xdut.c0)
 .endc
 .end

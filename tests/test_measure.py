@@ -442,11 +442,11 @@ def _hold_case(tmp_path, cold=21, hot=25, applied2=None, rdy=True, late=3e-6):
     plan = ((1, None, [1.0] * 4), (2, applied2, [1.004, 0.998, 1.003, 1.006]),
             (3, hot, [0.996, 0.990, 0.993, 0.997]))
     for k, app, lv in plan:
-        t = np.arange(0, 168.05e-6 if k > 1 else 72.05e-6, 0.1e-6)
+        t = np.arange(0, 176.05e-6 if k > 1 else 72.05e-6, 0.1e-6)
         n = t.size
         v = np.full(n, 1.0)
-        for (a, b), x in zip(((97e-6, 100e-6), (116e-6, 119e-6), (136e-6, 139e-6),
-                              (165e-6, 168e-6)), lv):
+        for (a, b), x in zip(((97e-6, 100e-6), (119e-6, 122e-6), (139e-6, 142e-6),
+                              (173e-6, 176e-6)), lv):
             v = np.where((t >= a - late) & (t <= b + 1e-6), x, v)
         cols = {"v(vout)": v, "v(rdy)": np.full(n, 1.2 if rdy else 0.0), "v(vin)": np.full(n, 1.2),
                 "v(fen)": np.where(t >= 74e-6, 1.2, 0.0) if app is not None else np.zeros(n)}
@@ -457,8 +457,8 @@ def _hold_case(tmp_path, cold=21, hot=25, applied2=None, rdy=True, late=3e-6):
         write_tran(tmp_path / f"hold_{k}.dat", t, cols)
     (tmp_path / "hold_times.txt").write_text(
         "t_en 5e-6\nt_read 72e-6\nt_frc 74e-6\nlo0_c 77e-6\nlo0_0 97e-6\nlo0_1 100e-6\n"
-        "lo2_c 101e-6\nlo2_0 116e-6\nlo2_1 119e-6\nhi2_c 121e-6\nhi2_0 136e-6\nhi2_1 139e-6\n"
-        "hi0_c 140e-6\nhi0_0 165e-6\nhi0_1 168e-6\n")
+        "lo2_c 101e-6\nlo2_0 119e-6\nlo2_1 122e-6\nhi2_c 124e-6\nhi2_0 139e-6\nhi2_1 142e-6\n"
+        "hi0_c 143e-6\nhi0_0 173e-6\nhi0_1 176e-6\n")
 
 
 def test_bench_hold_known(tmp_path):
@@ -468,8 +468,8 @@ def test_bench_hold_known(tmp_path):
     assert f["code_cold"] == [21] and f["code_hot"] == [25] and f["code_cold_again"] == [21]
     assert f["applied"] == [21, 25]
     assert f["err_mv"] == pytest.approx([4, -2, 3, 6, -4, -10, -7, -3], abs=0.05)
-    # each level arrives 3 us before its window: 94-77, 113-101, 133-121, 162-140 us
-    assert f["settle_us"] == pytest.approx([17, 12, 12, 22] * 2, abs=0.15)
+    # each level arrives 3 us before its window: 94-77, 116-101, 136-124, 170-143 us
+    assert f["settle_us"] == pytest.approx([17, 15, 12, 27] * 2, abs=0.15)
 
 
 def test_bench_hold_unsettled_window_fails(tmp_path):

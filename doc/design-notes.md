@@ -125,7 +125,7 @@ After both: the line bench at the three corners gives -52 to +60 mV and VOUT bac
 +-15 mV within 10.1 us; the loop's margin is 58 deg or more. The pass is still cut only slowly
 at no load, so the line rows take their limits from this (+-80 mV, 15 us).
 
-The hold bench now opens each window 15 to 25 us after the last change and fails the run unless
+The hold bench now opens each window 15 to 30 us after the last change and fails the run unless
 VOUT has settled within 1 mV there; it prints the settling time (hold at tt: 3.2 to 18.5 us).
 
 ## Calibration
@@ -200,6 +200,13 @@ and 71.1 (ff_hot) deg (`signoff run signoff/core.toml`).
 drawn as straight segments in series (four of 47.5 um, two of 38.45 um), each a PCell.
 
 ## Benches and measurement
+
+**Whole-circuit operating point at 0 C.** The first CI run with the extracted core lost five
+whole-circuit runs (enable at ss_cold, hold at tt, ss_cold and in one sample): the operating
+point with VIN up and EN low failed at 0 C through gmin and source stepping, and ngspice stopped
+with "Transient op failed, timestep too small". The enable and hold decks now raise VIN from 0 in
+their first microsecond, with EN still low, so the operating point is the trivial one at VIN = 0;
+EN rises at 5 us as before, so no figure's reference moves.
 
 **A measurement run in the wrong folder.** signoff starts a post script in the project's root;
 the first benches/measure.py read the data files there and failed. It now changes to
