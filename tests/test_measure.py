@@ -167,6 +167,13 @@ def test_mean_between_ramp():
 
 # ------------------------------------------------------------ benches, through the CLI
 
+def _write_trim(tmp_path, v):
+    with open(tmp_path / "trim.dat", "w") as f:
+        f.write("code v(vout)\n")
+        for c in range(len(v)):
+            f.write(f"{c} {v[c]:.9f}\n")
+
+
 def _write_cal(tmp_path, dnd):
     with open(tmp_path / "trim_cal.dat", "w") as f:
         f.write("code v(nd)\n")
@@ -177,10 +184,7 @@ def _write_cal(tmp_path, dnd):
 def test_bench_trim_known_lsb(tmp_path):
     v = 0.978 + 0.0007 * np.arange(64)
     v[40] += 0.0003            # one wide step (1.0 mV), the next narrow (0.4 mV)
-    with open(tmp_path / "trim.dat", "w") as f:
-        f.write("code v(vout)\n")
-        for c in range(64):
-            f.write(f"{c} {v[c]:.9f}\n")
+    _write_trim(tmp_path, v)
     _write_cal(tmp_path, 0.4 - 0.02 * np.arange(64))     # nd above VREF up to code 19
     rc, figs, _ = run("trim", tmp_path)
     assert rc == 0
@@ -190,10 +194,7 @@ def test_bench_trim_known_lsb(tmp_path):
 
 
 def test_bench_trim_falling_span_keeps_lsb_positive(tmp_path):
-    with open(tmp_path / "trim.dat", "w") as f:
-        f.write("code v(vout)\n")
-        for c in range(64):
-            f.write(f"{c} {1.022 - 0.0007 * c:.9f}\n")
+    _write_trim(tmp_path, 1.022 - 0.0007 * np.arange(64))
     _write_cal(tmp_path, np.full(64, -0.3))
     rc, figs, _ = run("trim", tmp_path)
     assert rc == 0 and figs["lsb_mv"][0] == pytest.approx(0.7, abs=1e-4)
@@ -204,10 +205,7 @@ def test_bench_trim_falling_span_keeps_lsb_positive(tmp_path):
 def test_bench_trim_calibration_code(tmp_path, cross, best):
     # VOUT crosses 1.000 V between codes 31 and 32 (nearer 31); nd falls through VREF after `cross`
     v = 1.0 - 0.0007 * (31.3 - np.arange(64))
-    with open(tmp_path / "trim.dat", "w") as f:
-        f.write("code v(vout)\n")
-        for c in range(64):
-            f.write(f"{c} {v[c]:.9f}\n")
+    _write_trim(tmp_path, v)
     _write_cal(tmp_path, 0.3 * np.tanh(cross + 0.5 - np.arange(64)))
     rc, figs, err = run("trim", tmp_path)
     assert rc == 0, err
@@ -217,19 +215,13 @@ def test_bench_trim_calibration_code(tmp_path, cross, best):
 
 
 def test_bench_trim_missing_calibration_sweep_fails(tmp_path):
-    with open(tmp_path / "trim.dat", "w") as f:
-        f.write("code v(vout)\n")
-        for c in range(64):
-            f.write(f"{c} {1.0 + 0.0007 * (c - 32):.9f}\n")
+    _write_trim(tmp_path, 1.0 + 0.0007 * (np.arange(64) - 32))
     rc, figs, err = run("trim", tmp_path)
     assert rc != 0 and "trim_cal.dat" in err
 
 
 def test_bench_trim_missing_codes_fail(tmp_path):
-    with open(tmp_path / "trim.dat", "w") as f:
-        f.write("code v(vout)\n")
-        for c in range(60):
-            f.write(f"{c} 1.0\n")
+    _write_trim(tmp_path, np.full(60, 1.0))
     rc, figs, _ = run("trim", tmp_path)
     assert rc != 0 and not figs
 
