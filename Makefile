@@ -61,7 +61,7 @@ pytest: venv
 # from the enable run that `make run` leaves.
 plots: venv
 	$(PY) -m pip install -q matplotlib
-	$(PY) tools/plot_enable.py build/signoff/soktrimldo.sim.enable/spec/enable/tt doc/enable.png
+	$(PY) tools/plot_enable.py build/signoff/soktrimldo.sim.enable/spec/enable/tt_vdd_1.2 doc/enable.png
 
 # The main job: one whole-circuit start-up at typical (every analog block on transistors, the
 # logic through d_cosim). Fails unless the row function_tt is met.

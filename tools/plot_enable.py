@@ -32,9 +32,9 @@ def main(folder, png):
         code += (d[f"vxdutc{k}"] > 0.6) * (1 << k)
     a2.step(t, code, lw=0.8, where="post")
     a2.set_ylabel("code read back")
-    a2.set_xlabel("time (µs); EN rises at 5 µs, BYP 122–137 µs, 2 mA 140–182 µs, VIN step at 162 µs")
+    a2.set_xlabel("time (µs); EN rises at 5 µs, BYP 107–120 µs, 2 mA 121–155 µs, VIN step at 136 µs")
     a2.xaxis.label.set_size(7)
-    fig.suptitle("soktrimldo enable bench at tt, VIN 1.2 V (schematic)", fontsize=9)
+    fig.suptitle("soktrimldo enable bench at tt, VIN 1.2 V (core extracted, other blocks schematic)", fontsize=9)
     fig.tight_layout()
     fig.savefig(png, dpi=110)
 
