@@ -21,11 +21,11 @@ XMcg  y   vb  n1  VSS sg13_lv_nmos w=1u l=8u
 * STAGE 2
 * Ic ~80 nA sets gm2 and so f_u (~100 kHz at tt): 36 dB of loop gain at 1 kHz for the psrr row
 XMic  nd  vbp VIN VIN sg13_lv_pmos w=4u l=5u
-* Mcs sets the closed loop's n1. W 1.2 um: 1.0 gave 45 deg at ss_cold with no load (A1 up),
-* 1.4 gave 37 dB of loop gain at 1 kHz there (loop bench, ss_cold)
+* Mcs sets the closed loop's n1. W 1.2 um: with Rz then 5 kohm, 1.0 gave 45 deg at ss_cold with no
+* load (A1 up) and 1.4 gave 37 dB of loop gain at 1 kHz there (loop bench, ss_cold)
 XMcs  nd  n1  nsr VSS sg13_lv_nmos w=1.2u l=25u
-* Rdeg ~100 kohm caps the exponential sink near 5 uA: unlimited, it pulled ng 60 mV past its
-* mark after a VIN fall and VOUT overshot by 83 mV (line bench, tt 0 C)
+* Rdeg ~100 kohm caps the exponential sink near 5 uA (hand estimate): unlimited, it pulled ng
+* 60 mV past its mark after a VIN fall and VOUT overshot by 83 mV (line deck, tt 0 C)
 XRdeg nsr ns  VSS rppd w=0.5u l=190u b=0
 
 * CALIBRATION TAP

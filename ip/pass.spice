@@ -12,7 +12,7 @@ XMp VOUT ng VIN VIN sg13_lv_pmos w=5u l=0.13u m=200
 XMb VOUT vbb VSS VSS sg13_lv_nmos w=1u l=2u m=32
 * Ck and Rb feed VIN steps into the bleed's gate for ~2 us: a 150 mV rise in 2 us then sinks
 * some 20 uA more from VOUT, where the pass alone is cut only slowly (R13). Up-step overshoot at
-* no load, tt 0 C: 85 mV without them, 47 mV with them (line bench).
+* no load, tt 0 C: 85 mV without them, 47 mV with them (copies of the line deck, before Rdeg).
 XRb vbn vbb VSS rhigh w=0.5u l=400u b=0
 XCk vbb VIN cap_cmim w=18u l=18u
 
