@@ -31,7 +31,9 @@ XRdeg nsr ns  VSS rppd w=0.5u l=190u b=0
 * CALIBRATION TAP
 * The search reads nd against VREF with Mic and Mcs on their run bias, so it balances the
 * point the closed loop regulates at (R18). The gate opens nd from ng while cal is high,
-* when calsw holds ng at VIN. L 0.5 um keeps its leakage from ng (at VIN) far below Ic.
+* when calsw holds ng at VIN. L 0.5 um against the leakage from ng (at VIN) into nd, which adds
+* to Ic there (hand estimate: well below 1 nA at ff_hot, not simulated on its own); W 1 um is
+* enough because the gate sits between two current sources.
 XMgp  ng  cal  nd  VIN sg13_lv_pmos w=1u l=0.5u
 XMgn  ng  calb nd  VSS sg13_lv_nmos w=1u l=0.5u
 
