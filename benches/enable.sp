@@ -8,7 +8,8 @@ Vref vr 0 0.5
 Rref vr vref 10k
 Ven ven 0 pwl(0 0 5u 0 5.1u {vdd})
 Ren ven en 1k
-Vclk vck 0 pulse(0 {vdd} 0.5u 10n 10n 490n 1u)
+* The clock stops after 80 cycles, once RDY is high (about 58 cycles after EN at every corner)
+Vclk vck 0 pulse(0 {vdd} 0.5u 10n 10n 490n 1u 80)
 Rclk vck clk 1k
 Vbyp vby 0 pwl(0 0 107u 0 107.1u {vdd} 120u {vdd} 120.1u 0)
 Rbyp vby byp 1k

@@ -7,7 +7,7 @@ Rref vr vref 10k
 Ven ven 0 pwl(0 0 5u 0 5.1u {vdd})
 Ren ven en 1k
 * The clock stops after 80 cycles, once the forced code is applied: the held code needs none,
-* and the clock's feedthrough in RUN is judged by enable
+* and RUN with the clock running is judged by power_up
 Vclk vck 0 pulse(0 {vdd} 0.5u 10n 10n 490n 1u 80)
 Rclk vck clk 1k
 Iload vout 0 pwl(0 0 100u 0 101u 2m 142u 2m 143u 0)

@@ -5,7 +5,7 @@
 * The bridges sit only between that instance and kit standard cells powered from VIN:
 *   pin -> sg13g2_buf_1 -> adc_bridge -> d_cosim -> dac_bridge -> sg13g2_buf_1 / sg13g2_inv_1 -> pin
 * so every logic output that reaches an analog gate comes from a kit cell on VIN, with the
-* cell's own drive and edges, and every input is squared up by a kit cell before it is read.
+* cell's own drive and edges, and every input but CLK is squared up by a kit cell before it is read.
 *
 * Port order of the d_cosim instance: its first listed input goes to din's MSB and its first
 * listed output comes from dout's MSB, so the lists below are written in the order of
@@ -28,9 +28,10 @@
 + c5 c4 c3 c2 c1 c0
 
 * ---------------------------------------------------------------- inputs
-* One buf_1 a pin: the smallest kit buffer; it restores CLK's 10 ns edge (1 kohm source)
-* and the analog blocks' slow bok/vok/dec edges to a cell edge before the logic reads them.
-XBclk  clk_i  CLK    VIN VSS sg13g2_buf_1
+* One buf_1 a pin: the smallest kit buffer; it restores the analog blocks' slow bok/vok/dec
+* edges to a cell edge before the logic reads them.
+* CLK is read at the pin. Its edge is already a clean 10 ns one, and a buffer there cut the
+* time step to picoseconds at every clock edge: two thirds of a whole-circuit run's time.
 XBen   en_i   EN     VIN VSS sg13g2_buf_1
 XBbyp  byp_i  BYP    VIN VSS sg13g2_buf_1
 XBbok  bok_i  bok    VIN VSS sg13g2_buf_1
@@ -44,7 +45,7 @@ XBf2   f2_i   f2     VIN VSS sg13g2_buf_1
 XBf1   f1_i   f1     VIN VSS sg13g2_buf_1
 XBf0   f0_i   f0     VIN VSS sg13g2_buf_1
 * wire into the logic block: about 2 fF a net (a few tens of um of route)
-XCclk  clk_i  VSS cparasitic c=2f
+XCclk  CLK    VSS cparasitic c=2f
 XCen   en_i   VSS cparasitic c=2f
 XCbyp  byp_i  VSS cparasitic c=2f
 XCbok  bok_i  VSS cparasitic c=2f
@@ -61,7 +62,7 @@ XCf0   f0_i   VSS cparasitic c=2f
 * Thresholds 0.35/0.75 V: a cell output is read only once it has left the middle of
 * 1.15..1.30 V; in between it is UNKNOWN, which the two-state model ignores (keeps the old
 * value). 10 ps: the cells model the delay, the bridge adds next to none.
-Aadc [f5_i f4_i f3_i f2_i f1_i f0_i fen_i byp_i dec_i vok_i bok_i en_i clk_i]
+Aadc [f5_i f4_i f3_i f2_i f1_i f0_i fen_i byp_i dec_i vok_i bok_i en_i CLK]
 +    [df5 df4 df3 df2 df1 df0 dfen dbyp ddec dvok dbok den dclk] sar_adc
 .model sar_adc adc_bridge in_low=0.35 in_high=0.75 rise_delay=10p fall_delay=10p
 
