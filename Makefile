@@ -95,6 +95,18 @@ layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
 	python3 layout/render.py build/gds/core.gds doc/core_layout.png
 
+# The calibration logic through the kit's stock OpenROAD flow (build/flow/): route violations,
+# slack at the slow and fast corners, the logic's area.
+.PHONY: flow
+flow:
+	bash flow/run.sh
+
+# Records too long for CI, from the real-number model with the tt parameters of the last sign-off
+# run: the search across the trim range and VOUT at every code (doc/model-records.md, generated)
+.PHONY: model-records
+model-records:
+	bash model/records.sh doc/model-records.md build/signoff/soktrimldo/spec/model/tt/model_params.txt
+
 # LU.b and wide-metal spacing measured on the drawn core by the project's own script.
 .PHONY: rules
 rules:

@@ -225,3 +225,55 @@ must come after `reset`, which restores the netlist's temperature.
 
 **Wide single fingers.** The kit's PSP model gives wrong currents for a single finger much wider
 than ~10 µm; every wide device is split into fingers of 5 µm or less (pass: 200 × 5 µm).
+
+**CI time: a kit buffer on the clock.** CI took 62 minutes on 8 cores, about 400 CPU-minutes,
+of which the whole-circuit runs took 365 (enable 33 runs of about 6 minutes, hold 15 of about 9,
+power_up 3 of about 12). An enable run at tt had 18,724 time points, about 87 in each clock
+period even in RUN, where only CLK moves; 88 % of them fell within 30 ns of a clock edge. The
+sg13g2_buf_1 on the CLK input switched in tens of picoseconds at every edge, and each edge cut the
+time step to picoseconds, from which it grows back by at most a factor of 2 a step. CLK is now
+read at the pin by the bridge (its 10 ns edge through 1 kohm is already clean); the other inputs
+keep their buffers. One run each at tt: enable 360 to 117 s (8,823 points), hold 571 to 197 s,
+power_up 737 to 189 s, with every figure unchanged to 0.01 mV except iq_ua, which lost the
+buffer's switching current (6.03 to 5.99 uA). The enable bench also stops the clock after 80
+cycles, once RDY is high (the logic is clock-count driven, RDY comes about 58 cycles after EN);
+power_up keeps it running through RUN. A tolerance of reltol 1e-3 instead of 1e-4 gave another
+20 % but moved err_mv by 0.1 mV, and was not taken.
+
+## Model
+
+**Parameters from block runs.** The model bench (benches/model.py) takes every parameter of
+model/soktrimldo_model.sv from runs of the analog top at the corner, with the core extracted and
+the logic's outputs as sources: VOUT at codes 32, 24 and 40 (mid-scale value and central slope),
+at 2 mA and at the other end of VIN; the loop's crossover at no load (tau_us = 1/(2 pi f_u)); the
+calibration's balance code by a successive-approximation search on operating points in
+calibration mode, interpolated between the last two codes; the VIN-good trips by DC sweeps up
+and down; the bias start and the soft-start slope from one transient. The soft start is measured
+from 0.2 to 0.6 V, because VOUT reaches only 0.78 V by the end of RELEASE at ss_cold and the loop
+then takes over at full sink.
+
+**A latch that decides on the strobe.** A first model took dec as a function of the error at all
+times; a decision sampled one phase early then read the same value, and the logic fault passed.
+The model latches dec on the rising strobe and holds it, as ip/latch.spice does, and reads 0
+while lat_en is low.
+
+**Unsigned wrap in the model.** `trim - 32` with an integer 32 is unsigned in SystemVerilog and
+wrapped for codes below 32; the model subtracts a real constant.
+
+## Logic flow
+
+**Flow settings.** The stock flow on sg13g2_stdcell (flow/config.mk) takes the kit's own Liberty
+(revision 0.1.4; the flow platform's copy is 0.1.3, with other footprint names) for synthesis and
+for both repair corners. The core's lower corner is placed on the 3.78 um row grid, since the
+floorplan otherwise moved it (IFP-0028). ABC gets its clock period from config.mk because the
+platform reads `-period` literally from the SDC. Decap cells are left out of the fillers, since
+they carry Metal1 inside and the flow places fillers after detailed routing.
+
+**A clean route looks like a missing report.** A clean route leaves an empty 5_route_drc.rpt;
+flow/report.py also requires the router's last violation count and its completion line in the
+log, because the flow exits 0 with violations left.
+
+**A loop through the asynchronous clears.** Yosys reports a logic loop in sar: rdy feeds arst_n
+(bok is ignored in RUN), whose clear resets rsync, rst_n and so rdy. It can only spread a clear,
+and a cleared flop holds until a clock edge; static timing does not see it, because OpenSTA
+disables the clear-to-Q arcs.
