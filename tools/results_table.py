@@ -1,6 +1,6 @@
 """Results table for README.md, written between <!-- results --> and <!-- /results -->.
 
-Usage: python3 tools/results_table.py [VALUES_CSV] [--write README.md]
+Usage: python3 tools/results_table.py [VALUES_CSV] [--write README.md] [--datasheet doc/datasheet.md]
 """
 import csv
 import json
@@ -58,17 +58,70 @@ def table(values_csv):
     return "\n".join(out)
 
 
+SOURCE = {"model_agreement": "model against transistors (extracted core)",
+          "logic_bench": "RTL and model, Icarus", "logic_reset": "RTL, Icarus",
+          "flow_route": "stock flow", "flow_setup": "stock flow, slow and fast",
+          "flow_hold": "stock flow, slow and fast"}
+
+
+BLOCK_BENCHES = ("bias", "latch", "vgood", "calsw")
+
+
+def characteristics(values_csv):
+    """Datasheet table: min and max over the three corners, the typical corner's value, the limit
+    and where the figure comes from."""
+    rows = []
+    for path in LIMITS:
+        with open(path, "rb") as f:
+            rows += tomllib.load(f).get("spec", [])
+    seen = {}
+    with open(values_csv, newline="") as f:
+        for rec in csv.DictReader(f):
+            where = rec["where"].split()
+            if any(w.startswith("sample") for w in where):
+                continue
+            seen.setdefault(rec["row"], {}).setdefault(where[0], []).append(float(rec["value"]))
+    out = ["| parameter | limit | min | typ (tt) | max | unit | from |",
+           "|---|---|---|---|---|---|---|"]
+    for r in rows:
+        if r.get("stretch") or r.get("samples") or r["name"] not in seen:
+            continue
+        lim = []
+        if "min" in r:
+            lim.append(f"≥ {r['min']}")
+        if "max" in r:
+            lim.append(f"≤ {r['max']}")
+        by_corner = seen[r["name"]]
+        every = [v for vs in by_corner.values() for v in vs]
+        tt = by_corner.get("tt", [])
+        typ = "—" if not tt else (fmt(tt[0]) if min(tt) == max(tt) else f"{fmt(min(tt))} … {fmt(max(tt))}")
+        bench = r["figure"].split(".")[0]
+        src = SOURCE.get(r["name"], "transistors: block schematic" if bench in BLOCK_BENCHES
+                         else "transistors: extracted core, other blocks schematic")
+        out.append(f"| {r['name']}: {r.get('about', '')} | {' and '.join(lim)} | {fmt(min(every))} | "
+                   f"{typ} | {fmt(max(every))} | {r.get('unit', '')} | {src} |")
+    return "\n".join(out)
+
+
+def replace_between(path, tag, text):
+    with open(path) as f:
+        doc = f.read()
+    a, b = doc.index(f"<!-- {tag} -->"), doc.index(f"<!-- /{tag} -->")
+    doc = doc[:a] + f"<!-- {tag} -->\n" + text + "\n" + doc[b:]
+    with open(path, "w") as f:
+        f.write(doc)
+
+
 def main(argv):
     args = [a for a in argv[1:] if not a.startswith("--")]
-    text = table(args[0] if args else VALUES)
+    values = args[0] if args else VALUES
+    if "--datasheet" in argv:
+        path = argv[argv.index("--datasheet") + 1]
+        replace_between(path, "characteristics", characteristics(values))
+        return
+    text = table(values)
     if "--write" in argv:
-        path = argv[argv.index("--write") + 1]
-        with open(path) as f:
-            doc = f.read()
-        a, b = doc.index("<!-- results -->"), doc.index("<!-- /results -->")
-        doc = doc[:a] + "<!-- results -->\n" + text + "\n" + doc[b:]
-        with open(path, "w") as f:
-            f.write(doc)
+        replace_between(argv[argv.index("--write") + 1], "results", text)
     else:
         print(text)
 
