@@ -57,10 +57,11 @@ $(VENV)/.ok:
 pytest: venv
 	$(PY) -m pytest -q tests
 
-# The datasheet's plots (generated PNGs, committed with their generator tools/plot_enable.py):
-# from the enable run that `make run` leaves.
+# The datasheet's plots (generated PNGs in doc/, committed with their generators) from the last
+# `signoff run signoff/soktrimldo.toml` and the enable run that `make run` leaves.
 plots: venv
 	$(PY) -m pip install -q matplotlib
+	$(PY) tools/plot_datasheet.py build/signoff/soktrimldo/spec doc
 	$(PY) tools/plot_enable.py build/signoff/soktrimldo.sim.enable/spec/enable/tt_vdd_1.2 doc/enable.png
 
 # The main job: one whole-circuit start-up at typical (every analog block on transistors, the
