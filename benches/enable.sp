@@ -21,6 +21,10 @@ Xdut vin 0 vout vref clk en byp rdy soktrimldo
 .include $ROOT/ip/core.spice
 .include $ROOT/ip/ldo.spice
 .include $ROOT/ip/soktrimldo.spice
+* A 1 Tohm shunt on every node (at most 1.3 pA) keeps the matrix regular where a block that is
+* off leaves nodes on leakage alone (the VIN-good divider in RUN): without it, runs stopped with
+* "timestep too small" there, and the others took about twice as long
+.option rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames

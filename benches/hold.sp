@@ -34,6 +34,10 @@ Xlog VIN VSS CLK EN BYP bok vok dec fen f5 f4 f3 f2 f1 f0
 .include $ROOT/ip/sar_logic.spice
 .include $ROOT/ip/core.spice
 .include $ROOT/ip/ldo.spice
+* A 1 Tohm shunt on every node (at most 1.3 pA) keeps the matrix regular where a block that is
+* off leaves nodes on leakage alone (the VIN-good divider in RUN): without it, runs stopped with
+* "timestep too small" there, and the others took about twice as long
+.option rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames

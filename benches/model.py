@@ -149,7 +149,9 @@ def whole_deck(env, logic):
             "Rclk vck clk 1k",
             f"Iload vout 0 pwl(0 0 {T_LOAD} 0 {T_LOAD + 1e-6} {LOAD_A})",
             "Xdut vin 0 vout vref clk en 0 rdy soktrimldo",
-            ".control", "set xtrtol=3", "set wr_singlescale", "set wr_vecnames",
+            "* a 1 Tohm shunt on every node, as in the whole-circuit benches",
+            ".option rshunt=1e12",
+            ".control", "set xtrtol=1", "set wr_singlescale", "set wr_vecnames",
             f"tran 20n {T_FULL[1] * 1e6:g}u 0 0.5u",
             "wrdata model_whole.dat v(vout) v(rdy) v(vin) "
             + " ".join(f"v(xdut.c{k})" for k in range(5, -1, -1)),

@@ -1,35 +1,10 @@
-* latch: calibration comparator of soktrimldo.
-*
-* Compares inp (n1, the amplifier's first-stage output, ~4 Mohm) with inn (n1d, its mirror
-* diode node) once per strobe. Both sit at 0.15..0.4 V, so the input pair is PMOS.
-*
-*   tracking  (en = 1, clk = 0): NMOS switches connect n1/n1d to the pair's gates gp/gn,
-*                                the StrongARM core is held in reset (no current).
-*   strobe    (clk = 1):         the switches open first, then the tail turns on; the core
-*                                decides on the charge held on gp/gn, so its kickback stays
-*                                on gp/gn and does not reach n1 or n1d.
-*   clk falls:                   the core resets first, then the switches close again.
-*   en = 0:                      tail off, core in reset, switches open, gp/gn at VIN,
-*                                q = 0, qb = 1; no static current path (leakage only).
-*
-* The order of switch and tail edges comes from logic, not from a race: c2 is c1 delayed
-* by four slow inverters, rst = NAND(c1, c2) enables the tail only while both are high,
-* trk = NOR(c1, c2, enb) closes the switches only while both are low.
-*
-* A NAND set/reset latch keeps the decision from the strobe until the next one: the core
-* returns both outputs low in reset, which the SR latch reads as "hold". The logic samples
-* q one clock (1 us) after the strobe rises, as clk falls.
-*
-* Polarity: inp > inn makes the inp-side PMOS the weaker one, so the inn-side output xn
-* wins and sets q = 1.
-*
-* Offset (kit mismatch, PMOS 2.2 mV*um and NMOS 3.9 mV*um per device in Vth):
-* the pair at 2 um^2 each gives 2.2 mV sigma across the pair; the cross-coupled devices
-* (0.5 um^2 each) enter divided by the pair's gain before they regenerate.
+* latch: calibration comparator of soktrimldo, nd (inp) against VREF (inn), one decision a strobe
 
 .subckt latch VIN VSS inp inn clk en q qb
 
 * ---------------------------------------------------------------- control
+* The order of switch and tail edges comes from logic, not from a race: the tail conducts only
+* while c1 and its delayed copy c2 are both high, and the switches close only while both are low.
 * c1b = NAND(clk, en): clk is gated at the first gate, so a running clock costs the cell
 * nothing while en is low.
 XPa1 c1b clk VIN VIN sg13_lv_pmos w=0.5u l=0.13u
@@ -69,15 +44,15 @@ XNt2 trk c2  VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XNt3 trk enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * ---------------------------------------------------------------- isolation switches
-* Minimum NMOS (inputs below 0.4 V: Vgs >= 0.75 V, a few kohm into ~10 fF). Small, so
-* the charge they inject into n1 as they open is ~0.1 fC and their junction adds < 1 fF
-* to n1 while the latch is off.
+* Minimum NMOS (inputs at 0.5 V: Vgs >= 0.65 V, a few kohm into ~10 fF). Small, so the
+* charge they inject into nd as they open is ~0.1 fC; the core decides on the charge held on
+* gp/gn, so its kickback does not reach nd or VREF.
 XSp gp trk inp VSS sg13_lv_nmos w=0.3u l=0.13u
 XSn gn trk inn VSS sg13_lv_nmos w=0.3u l=0.13u
 * While en is low, gp/gn go to VIN: no floating gate, the pair is off, and each open switch
-* then sees Vgs = -(n1) < 0, so it leaks far less into n1 than with gp at VSS (Vgs = 0).
+* then sees Vgs < 0 and leaks far less into nd than with gp at VSS (Vgs = 0).
 * Minimum width, L = 2 um: off (Vsg = 0) while en is high, where its leakage (~15 pA at
-* ff_hot) reaches n1 through the closed switch.
+* ff_hot) reaches nd through the closed switch.
 XPhp gp en VIN VIN sg13_lv_pmos w=0.15u l=2u
 XPhn gn en VIN VIN sg13_lv_pmos w=0.15u l=2u
 
@@ -100,6 +75,9 @@ XMr3 xp   rst VSS  VSS sg13_lv_nmos w=0.5u l=0.13u
 XMr4 xn   rst VSS  VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * ---------------------------------------------------------------- hold latch
+* The core returns both outputs low in reset, which this NAND latch reads as hold, so q keeps
+* the decision until the next strobe. inp above inn makes the inp-side PMOS the weaker one, the
+* inn-side output xn wins, and q = 1.
 * equal inverters on both outputs keep the core's loads matched
 XPo1 sb xn VIN VIN sg13_lv_pmos w=0.5u l=0.13u
 XNo1 sb xn VSS VSS sg13_lv_nmos w=0.3u l=0.13u

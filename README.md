@@ -12,11 +12,12 @@ and wake-up logic of an edge inference accelerator while the rest of the die sle
   rises. The code stays frozen until the next enable, whatever the temperature does.
 
 Every analog block is a hand-written SPICE subcircuit on the kit's devices. The calibration logic
-is SystemVerilog, run inside the whole-circuit ngspice benches through d_cosim (Verilator) behind
-the kit's standard cells. The core (error amplifier, trim DAC, compensation and divider) is drawn
-by a klayout.db script, and every row simulates its extracted netlist. The real-number model,
-the logic's own bench and flow, and the datasheet are not built yet. What is not met or not
-built is listed in `signoff/pending`.
+is SystemVerilog (rtl/sar.sv), run inside the whole-circuit ngspice benches through d_cosim
+(Verilator) behind the kit's standard cells, checked by a self-checking bench around a
+real-number model (model/soktrimldo_model.sv) and an Icarus reset test, and taken through the
+kit's stock OpenROAD flow. The core (error amplifier, trim DAC, compensation and divider) is
+drawn by a klayout.db script, and every transistor row simulates its extracted netlist. The
+datasheet is doc/datasheet.md. What is not met is listed in `signoff/pending`.
 
 ## Block diagram
 

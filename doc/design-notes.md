@@ -240,6 +240,20 @@ cycles, once RDY is high (the logic is clock-count driven, RDY comes about 58 cy
 power_up keeps it running through RUN. A tolerance of reltol 1e-3 instead of 1e-4 gave another
 20 % but moved err_mv by 0.1 mV, and was not taken.
 
+**Three mismatch runs stopped after the clock change.** The first CI run after CLK lost its
+buffer lost three of the 24 mismatch enable runs to "timestep too small": sample 11 at 22.52 us,
+as the latch regenerated on a strobe, and sample 8 (both VIN values) at 62.51 us, with the
+trouble on the VIN-good divider, which floats at VIN on leakage alone once cal is low. Copies of
+the failed decks, run to the failing instant: sample 11 passed with the clock buffer back, or
+with trtol 1 for the XSPICE run (`set xtrtol=1`), and failed with a 1 Tohm shunt on every node
+(`.option rshunt=1e12`), with gmin 1e-11, or with a narrower threshold window on the clock's
+bridge; sample 8 failed with trtol 1 and passed with the shunt. Both passed with both, and each
+took about 50 s to the end of the deck against 117 s before, because the shunt also stopped
+many rejected steps. The configuration now keeps trtol at 1, and the whole-circuit decks (and
+the model bench's) add the shunt; it draws at most 1.3 pA a node, which no figure of theirs
+resolves. The block benches do without it, since the calibration switch's leakage row reads
+single picoamperes.
+
 ## Model
 
 **Parameters from block runs.** The model bench (benches/model.py) takes every parameter of
