@@ -1,6 +1,3 @@
-"""Tests of the logic bench (tests/logic/logic_bench.sh) and of the real-number model's runner
-(model/run.sh): planted RTL bugs must raise the bench's counts, a missing RTL file or a missing
-or garbled parameter must stop the run, and the runner's VOUT must follow the model's equation."""
 import os
 import re
 import shutil

@@ -1,5 +1,3 @@
-"""Tests of benches/model.py, the model bench's measurements: known answers, unequal values in both
-orders, and missing or garbled input, which must fail."""
 import math
 import os
 import sys

@@ -136,14 +136,18 @@ steps within 30 ns of a clock edge, where the kit cells switch. The entry "ci-ti
 
 - `ip/*.spice` blocks; `rtl/sar.sv` the calibration logic, `rtl/sar_cosim.sv` its d_cosim wrapper
   (bench-only force inputs for the hold bench).
+- `model/soktrimldo_model.sv` the real-number model around rtl/sar.sv, `model/run.sh` its runner,
+  `model/records.sh` the records too long for CI (`make model-records`, doc/model-records.md).
+- `flow/` the logic through the kit's stock OpenROAD flow (`make flow`, build/flow/).
 - `layout/core.py` draws the core (`make layout`, build/gds/core.gds); `layout/rules.py` measures
   LU.b and the wide-metal spacing on it (`make rules`).
-- `benches/*.sp` ngspice decks; `benches/measure.py` and `benches/post/bias.py` their
-  measurements; `tests/` their tests, the layout rules' tests and the logic's reset test;
-  `tests/faults/` the planted faults.
+- `benches/*.sp` ngspice decks; `benches/measure.py`, `benches/model.py` and `benches/post/bias.py`
+  their measurements; `tests/` their tests, the layout rules' tests, the logic's bench and reset
+  test (`tests/logic/`); `tests/faults/` the planted faults.
 - `signoff/soktrimldo.toml` (kind models: every row, the core extracted) and `signoff/core.toml`
   (kind analog: DRC, LVS and the loop on the extracted core) with equal copies of the locked
   limits files; `signoff/pending` what is open.
-- `doc/design-notes.md` design failures with cause and fix; `doc/design_review.rst` the review
+- `doc/datasheet.md` the datasheet and its plots (`make plots`, tools/plot_datasheet.py);
+  `doc/design-notes.md` design failures with cause and fix; `doc/design_review.rst` the review
   table; `doc/crossings.md` the crossings; `doc/rz-bleed-sweep.md` the loop margin against Rz and
   the bleed (`make sweep-rz-bleed`).
