@@ -31,8 +31,7 @@ Xbias  VIN VSS EN vbp vbn bok bias
 Xvg    VIN VSS VREF cal vbn vok vgood
 Xcore  VIN VSS VOUT inp inn fb ng n1 n1d nd vbp vbn VIN cal calb t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 core
 Xsw    VIN VSS fb VREF inn cal calb ng EN calsw
-Xrep   VIN VSS vbn lat_en ng_replica replica
-Xlat   VIN VSS nd ng_replica VSS lat_en dec decb latch
+Xlat   VIN VSS nd VREF VSS lat_en dec decb latch
 Xpass  VIN ng VOUT VSS vbn pass
 Xcout  VOUT VSS cout
 .ends ldo_offset
@@ -57,7 +56,7 @@ foreach osv 0.007 -0.007
     reset
     option temp=$tf
 
-*   SEARCH: bits MSB first in calibration, keep a bit while nd is above ng_replica
+*   SEARCH: bits MSB first in calibration, keep a bit while nd is above VREF
     alter vcal dc = $vhs
     alter vcalb dc = 0
     alter vlen dc = $vhs
@@ -96,7 +95,7 @@ foreach osv 0.007 -0.007
       alter vt0 dc = $&h0
       alter vtb0 dc = $&l0
       op
-      if v(xdut.nd) gt v(xdut.ng_replica)
+      if v(xdut.nd) gt v(vref)
         set code = $trialv
       end
     end

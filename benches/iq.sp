@@ -7,23 +7,21 @@ Ven ven 0 {vdd}
 Ren ven en 1k
 Xdut vin 0 vout vref en ldo_blocks
 
-* The analog top in RUN (cal low, soft start off, latch and replica off, code 100000), each block
-* on its own 0 V source from VIN. The divider's current runs from VOUT, so it is part of the pass's.
+* The analog top in RUN (cal low, soft start off, latch off, code 100000), each block on its own
+* 0 V source from VIN. The divider's current runs from VOUT, so it is part of the pass's.
 .subckt ldo_blocks VIN VSS VOUT VREF EN
 Vbias  VIN vin_bias  0
 Vvg    VIN vin_vg    0
 Vcore  VIN vin_core  0
 Vsw    VIN vin_sw    0
 Vlat   VIN vin_lat   0
-Vrep   VIN vin_rep   0
 Vpass  VIN vin_pass  0
 Xbias  vin_bias VSS EN vbp vbn bok bias
 Xvg    vin_vg   VSS VREF VSS vbn vok vgood
 Xcore  vin_core VSS VOUT VREF inn fb ng n1 n1d nd vbp vbn VIN VSS VIN
 + VIN VSS VSS VSS VSS VSS VSS VIN VIN VIN VIN VIN core
 Xsw    vin_sw   VSS fb VREF inn VSS VIN ng EN calsw
-Xrep   vin_rep  VSS vbn VSS ng_replica replica
-Xlat   vin_lat  VSS nd ng_replica VSS VSS dec decb latch
+Xlat   vin_lat  VSS nd VREF VSS VSS dec decb latch
 Xpass  vin_pass ng VOUT VSS vbn pass
 Xcout  VOUT VSS cout
 .ends ldo_blocks
@@ -37,7 +35,6 @@ let i_vgood = i(v.xdut.vvg) * 1e6
 let i_core = i(v.xdut.vcore) * 1e6
 let i_calsw = i(v.xdut.vsw) * 1e6
 let i_latch = i(v.xdut.vlat) * 1e6
-let i_replica = i(v.xdut.vrep) * 1e6
 let i_pass = i(v.xdut.vpass) * 1e6
 let i_all = -i(vsup) * 1e6
 echo "i_bias_ua = $&i_bias"
@@ -45,7 +42,6 @@ echo "i_vgood_ua = $&i_vgood"
 echo "i_core_ua = $&i_core"
 echo "i_calsw_ua = $&i_calsw"
 echo "i_latch_ua = $&i_latch"
-echo "i_replica_ua = $&i_replica"
 echo "i_pass_ua = $&i_pass"
 echo "i_total_ua = $&i_all"
 .endc

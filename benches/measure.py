@@ -251,10 +251,9 @@ def bench_hold_edge(out):
 
 
 def bench_trim(out):
-    """trim.dat: VOUT for codes 0..63 in RUN (columns code, v(vout)), no load. trim_cal.dat: nd less
-    the latch's threshold ng_replica for the same codes in calibration (columns code, v(nd)). The
-    search keeps a trial bit while nd is above the threshold, so it ends at the highest code with
-    nd above it (0 if there is none)."""
+    """trim.dat: VOUT for codes 0..63 in RUN (columns code, v(vout)), no load. trim_cal.dat: nd - VREF
+    for the same codes in calibration (columns code, v(nd)). The search keeps a trial bit while
+    nd is above VREF, so it ends at the highest code with nd above VREF (0 if there is none)."""
     tab = load_file("trim.dat")
     code = column(tab, "code", "trim.dat")
     v = column(tab, "v(vout)", "trim.dat")

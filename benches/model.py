@@ -94,20 +94,19 @@ def blocks_deck(env, vdd):
           "echo \"vin_vdd $&v(vin)\" >> blocks.txt"]
     c += ["ac dec 20 10 100meg", "wrdata model_loop.dat v(inn) v(inn_sw)"]
 
-    # calibration mode: keep each trial bit while nd is above ng_replica, which lat_en powers
-    c += [f"alter vcal dc = {vdd}", "alter vcalb dc = 0", f"alter vlen dc = {vdd}", "set code = 0"]
+    # calibration mode: keep each trial bit while nd is above VREF
+    c += [f"alter vcal dc = {vdd}", "alter vcalb dc = 0", "set code = 0"]
     for k in range(5, -1, -1):
         c += [f"let trial = $code + {2 ** k}", "set trial = \"$&trial\""]
         c += set_code_from("trial", vdd)
-        c += ["op", "let dnd = v(xdut.nd) - v(xdut.ng_replica)",
+        c += ["op", "let dnd = v(xdut.nd) - v(vref)",
               "if dnd gt 0", "set code = \"$trial\"", "end"]
     c += set_code_from("code", vdd)
-    c += ["op", "let dnd = v(xdut.nd) - v(xdut.ng_replica)", "echo \"cal_code $code\" >> blocks.txt",
+    c += ["op", "let dnd = v(xdut.nd) - v(vref)", "echo \"cal_code $code\" >> blocks.txt",
           "echo \"cal_dnd $&dnd\" >> blocks.txt",
           "let next = $code + 1", "if next lt 64", "set next = \"$&next\""]
     c += set_code_from("next", vdd)
-    c += ["op", "let dnd = v(xdut.nd) - v(xdut.ng_replica)", "echo \"cal_dnd_next $&dnd\" >> blocks.txt",
-          "end"]
+    c += ["op", "let dnd = v(xdut.nd) - v(vref)", "echo \"cal_dnd_next $&dnd\" >> blocks.txt", "end"]
 
     # VIN good: the comparator keeps its state from one sweep point to the next
     c += ["dc vsup 0.95 1.25 1m", "wrdata model_vok_up.dat v(vok)",
@@ -163,14 +162,14 @@ def whole_deck(env, logic):
 # FIGURES FROM THE BLOCK RUNS
 
 def balance_code(code, dnd, dnd_next):
-    """Fractional code at which nd crosses ng_replica in calibration, from the search's code (the
-    highest with nd above it) and nd at it and at the next code. nd falls as the code rises."""
+    """Fractional code at which nd crosses VREF in calibration, from the search's code (the highest
+    with nd above VREF) and nd at it and at the next code. nd falls as the code rises."""
     if code == 0 and dnd <= 0:
         return -0.5
     if dnd_next is None:
         return 63.5
     if not dnd > 0 >= dnd_next:
-        raise MeasureError(f"no crossing of ng_replica between codes {code} and {code + 1} "
+        raise MeasureError(f"no crossing of VREF between codes {code} and {code + 1} "
                            f"({dnd:.4g}, {dnd_next:.4g} V)")
     return code + dnd / (dnd - dnd_next)
 

@@ -31,7 +31,7 @@ let vh = v(vsup)
 set vhs = "$&vh"
 echo "code v(vout) v(nd)" > trim.dat
 
-* mode 0, RUN: VOUT per code; mode 1, calibration: the latch's inputs nd less ng_replica per code
+* mode 0, RUN: VOUT per code; mode 1, calibration: the latch input nd per code
 foreach mode 0 1
   if $mode = 1
     alter vcal dc = $vhs
@@ -71,11 +71,10 @@ foreach mode 0 1
         alter vtb0 dc = $&l0
         op
         let c = 32*$b5 + 16*$b4 + 8*$b3 + 4*$b2 + 2*$b1 + $b0
+        let dnd = v(xdut.nd) - v(vref)
         if $mode = 0
-          let dnd = v(xdut.nd) - v(vref)
           echo "$&c $&v(vout) $&dnd" >> trim.dat
         else
-          let dnd = v(xdut.nd) - v(xdut.ng_replica)
           echo "$&c $&dnd" >> trim_cal.dat
         end
        end

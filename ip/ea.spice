@@ -29,8 +29,8 @@ XMcs  nd  n1  nsr VSS sg13_lv_nmos w=1.2u l=25u
 XRdeg nsr ns  VSS rppd w=0.5u l=190u b=0
 
 * CALIBRATION TAP
-* The search reads nd against a replica of the pass gate's no-load level (ldo.spice) with Mic
-* and Mcs on their run bias, so it balances the point the closed loop regulates at (R18). The gate opens nd from ng while cal is high,
+* The search reads nd against VREF with Mic and Mcs on their run bias, so it balances the
+* point the closed loop regulates at (R18). The gate opens nd from ng while cal is high,
 * when calsw holds ng at VIN. L 0.5 um against the leakage from ng (at VIN) into nd, which adds
 * to Ic there (hand estimate: well below 1 nA at ff_hot, not simulated on its own); W 1 um is
 * enough because the gate sits between two current sources.

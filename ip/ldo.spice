@@ -7,11 +7,8 @@ Xcore  VIN VSS VOUT VREF inn fb ng n1 n1d nd vbp vbn ssb cal calb t5 t4 t3 t2 t1
 * inn_sw and inn are joined in soktrimldo; the loop bench injects between them
 Xsw    VIN VSS fb VREF inn_sw cal calb ng EN calsw
 * A higher code raises n1, so Mcs sinks more and nd falls: dec (inp above inn) keeps the trial
-* bit while nd is above the pass gate's no-load level, where VOUT would still be low. Judged
-* there rather than at VREF, Mic sees the drain voltage of the closed loop at no load, which
-* at ff_hot is below its saturation (5 codes apart at VREF).
-Xrep   VIN VSS vbn lat_en ng_replica replica
-Xlat   VIN VSS nd ng_replica lat_clk lat_en dec decb latch
+* bit while nd is above VREF, where VOUT would still be low
+Xlat   VIN VSS nd VREF lat_clk lat_en dec decb latch
 Xpass  VIN ng VOUT VSS vbn pass
 Xcout  VOUT VSS cout
 .ends ldo

@@ -29,17 +29,15 @@ datasheet is doc/datasheet.md. What is not met is listed in `signoff/pending`.
            ▼                 │                │           │       comp (Cc+Rz, VOUT─ng)   cout 100 pF
    VREF ─► vgood ─ vok       │       calsw ◄──┴── fb ◄────┼─ divider (1 MΩ rhigh, Cff) ◄──┘
                              │        │ (cal: inn←VREF, ng←VIN, nd apart; run: inn←fb)
- replica ─ ng_replica, nd ──► latch ─ dec
+                 VREF, nd ──► latch ─ dec
                                       │
    CLK ──► sar_logic (rtl/sar.sv via d_cosim, kit std cells) ─► t[5:0], cal, ss, lat_*, RDY
 ```
 
 One block a file under `ip/`: bias, vgood, ea, trimdac, comp, divider, pass, cout, latch,
-calsw, replica (leaves); core, ldo, soktrimldo (wiring only); sar_logic (the logic behind kit
-cells). In calibration the latch compares nd, the second stage's output kept apart from the pass
-gate, with ng_replica, a diode-connected copy of the pass at about its no-load current density.
-The search therefore balances nd where the closed loop holds ng at no load, and the stage-2
-current source sees the same drain voltage in both modes.
+calsw (leaves); core, ldo, soktrimldo (wiring only); sar_logic (the logic behind kit cells).
+In calibration the latch compares nd, the second stage's output kept apart from the pass gate,
+with VREF, so the search balances the point at which the closed loop regulates.
 
 ## Results
 

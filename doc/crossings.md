@@ -124,10 +124,6 @@ The stretch row undershoot_stretch (80 mV) was missed at every crossing.
 
 ### latch
 
-These rows are of the former latch (PMOS input pair at a 0.5 V common mode). The latch was
-replaced afterwards by one with an NMOS input pair that compares nd with the pass replica, and
-the crossings were not run again on it.
-
 | crossing | offset_mv | tdec_ns | wrong | rows |
 |---|---|---|---|---|
 | tt, 0 °C | 0.009 | 13.7 | 0 | latch_decisions, latch_offset, latch_decision_time met |

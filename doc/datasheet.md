@@ -11,9 +11,8 @@ stage) drives a PMOS pass array with a small bleed. Miller compensation (a capac
 series resistor from VOUT to the pass gate) keeps the loop stable from no load to 2 mA. A 6-bit
 binary-weighted current DAC in the mirror sets the offset. At every rising edge of EN the
 calibration logic shorts the amplifier's inputs to VREF, holds the pass off, and runs a
-successive-approximation search that compares the second stage's output, in a dynamic latch,
-with a replica of the pass gate's no-load level. It then releases the loop with a soft start,
-raises RDY and keeps the code until EN falls.
+successive-approximation search that compares the second stage's output with VREF in a dynamic
+latch. It then releases the loop with a soft start, raises RDY and keeps the code until EN falls.
 
 Figures in this sheet come from the CI run named in each section. "Transistors" means ngspice on
 the kit's models with the core (amplifier, trim DAC, compensation, divider) extracted from its
@@ -84,7 +83,7 @@ found by the search).
 ![VOUT error over the mismatch samples](offset_hist.png)
 
 The divider's own mismatch (about 2 mV at 3 sigma for its 2884 µm² legs) is outside the trim,
-since the calibration compares the amplifier with VREF and never sees the divider.
+since the calibration shorts the amplifier's inputs to VREF and never sees the divider.
 
 ## Curves
 
@@ -119,8 +118,9 @@ CI run; transistors.
 IQ_TABLE
 
 The pass carries the divider's current (about 1 µA) and the bleed, which keeps the no-load
-output pole above the loop's crossover. The comparator, the latch, its replica and the calibration
-switches are off in RUN. The logic's own supply current is not simulated (d_cosim has none); at 1 MHz
+output pole above the loop's crossover. The comparator, the latch and the calibration switches
+are off in RUN; at ff_hot the calibration switches still leak about 0.14 µA from VIN. The
+logic's own supply current is not simulated (d_cosim has none); at 1 MHz
 with the clock stopped after RDY it is only leakage.
 
 ## Project rows and their reasons
@@ -134,7 +134,7 @@ with the clock stopped after RDY it is only leakage.
 | release_overshoot | 150 mV | 2 mA to 10 µA in 1 µs; the rise that the load sees before the pull-up cuts the pass |
 | release_recovery | 8 µs | time back inside ±15 mV after that release |
 | reenable_time | 100 µs | an EN-low pulse in SEARCH and in RUN must be followed by a full calibration within the enable budget |
-| latch_decisions, latch_offset, latch_decision_time | 0 wrong, ±3 mV, 100 ns | the latch reads nd, which moves 6 to 13 mV a code near balance at ff_hot and about 220 mV at tt, so 3 mV is at most half a code; one clock phase is 1 µs |
+| latch_decisions, latch_offset, latch_decision_time | 0 wrong, ±3 mV, 100 ns | the latch reads nd, whose swing is about 280 mV a code near balance, so 3 mV is below 0.02 code; one clock phase is 1 µs |
 | vin_good_trip, vin_good_hysteresis | 1.07 to 1.13 V, 10 to 50 mV | below the lowest VIN of 1.15 V with margin, and enough hysteresis to ride out supply noise |
 | calibration_switch_drop, calibration_switch_leakage | 50 mV, 1 nA | the pass must be off during the search (VIN − ng small), and the open switches must not load the pass gate in RUN |
 
@@ -145,8 +145,8 @@ with the clock stopped after RDY it is only leakage.
 | core (ea, trim DAC, compensation, divider) | 52,089 µm² | layout/core.py, `make layout` |
 | calibration logic | LOGIC_AREA µm² of standard cells | flow (flow/run.sh), same CI run |
 
-The other blocks (bias, VIN-good comparator, pass array, output capacitor, latch and its
-replica, calibration switches) are not drawn; the 100 pF output capacitor alone takes about 0.067 mm² of MIM (four plates of 129.1 µm square).
+The other blocks (bias, VIN-good comparator, pass array, output capacitor, latch, calibration
+switches) are not drawn; the 100 pF output capacitor alone takes about 0.067 mm² of MIM (four plates of 129.1 µm square).
 
 ## Logic timing
 
@@ -168,8 +168,8 @@ MODEL_TABLE
 
 - Noise: ngspice has no periodic noise analysis and its devices are silent in transient; no noise
   figure is given.
-- The bias, VIN-good comparator, pass, output capacitor, latch, its replica and the calibration
-  switches are simulated as schematics with estimated wire loads; only the core is drawn.
+- The bias, VIN-good comparator, pass, output capacitor, latch and calibration switches are
+  simulated as schematics with estimated wire loads; only the core is drawn.
 - The logic's gate-level netlist is not simulated; d_cosim runs rtl/sar.sv through Verilator.
 - Loads above 2 mA, VIN outside 1.15 to 1.30 V and temperatures outside 0 to 85 °C.
 - Records too long for CI (the search across the whole trim range, VOUT at every code) use the

@@ -162,24 +162,29 @@ calibration judges nd at 0.5 V; the 5-code miss (+4.3 mV at no load, +1.4 mV at 
 in signoff/pending. A threshold that follows VIN - 0.35 V (vbp) would centre the balance between
 no load and 2 mA at every corner, but needs a latch with an NMOS input pair.
 
-**The calibration point at ff_hot, third attempt.** vbp sits 271 mV below VIN at ff_hot, while
-the no-load ng sits 74 mV below it, so a vbp threshold would have missed by about 3 codes there.
-The latch now compares nd with ng_replica, a diode-connected copy of the pass (13 of its 5/0.13 um
-fingers on 2 bleed units, about the bleed's current density in the pass), which lat_en powers
-during the search only (ip/replica.spice). Both latch inputs then sit 0.07 to 0.35 V below VIN,
-so the latch became a StrongARM with an NMOS input pair and PMOS isolation switches. The
-replica sat 214, 321 and 79 mV below VIN at tt, ss_cold and ff_hot, against 225, 338 and 74 mV
-for the no-load ng. Trim bench (balance code / best code / difference): 30/31/-1 (tt), 29/30/-1
-(ss_cold), 28/28/0 (ff_hot), against +1, 0 and +5 with VREF. The -1 at tt and ss_cold comes from
-the search convention (the highest code below the balance against the nearest code). Enable at
-tt: code 31, +0.22 mV (code 32 and +0.87 mV before). Three slips on the way:
+**The calibration point at ff_hot, third attempt (not kept).** vbp sits 271 mV below VIN at
+ff_hot, while the no-load ng sits 74 mV below it, so a vbp threshold would miss by about 3 codes
+there. The third attempt compared nd with a diode-connected copy of the pass (13 of its
+5/0.13 um fingers on 2 bleed units, about the bleed's current density in the pass), powered by
+lat_en during the search only, through a StrongARM latch with an NMOS input pair and PMOS
+isolation switches, since both inputs then sit 0.07 to 0.35 V below VIN. The replica sat 214,
+321 and 79 mV below VIN at tt, ss_cold and ff_hot, against 225, 338 and 74 mV for the no-load
+ng, and the trim bench (codes forced, no mismatch) gave -1, -1 and 0 codes: the row was met.
+The CI run of that commit (53ef0f9, clean clone) met every row but failed the goal
+offset_trim_ratio: the trimmed 3 sigma over the 12 mismatch samples was 3.18 mV against 5.64 mV
+untrimmed (0.56, limit 0.5), where the VREF latch gives 2.30 against 5.65 mV (0.41). In the
+transient search the decisions were off by several codes: at VIN 1.3 V samples 3 and 9 ended
+at code 15 (-9.3 and -8.8 mV) where about 29 was due, and samples 11 and 12 stayed at 32 where
+about 34 was due, while nd moves about 220 mV a code at tt, far beyond any mismatch of the
+replica or the latch. The cause was not found within the session; a dynamic disturbance of nd
+or of the replica by the new latch at its strobe is suspected (not shown). The attempt was
+reverted, and the VREF latch stands. Slips met while designing it, for a later attempt:
 - NMOS hold devices to VSS on the latch inputs leaked about 2 nA from nd at ff_hot, 5.5 to 6.3 mV
-  of offset through the bench's 4 Mohm source; PMOS pull-ups to VIN replaced them.
+  of offset through the latch bench's 4 Mohm source; PMOS pull-ups to VIN replaced them.
 - 0.3/0.5 um PMOS isolation switches lifted the held inputs by about 75 mV through charge
-  injection and gave 2.3 mV of offset; minimum switches give 0.9 mV.
+  injection (2.3 mV of offset); minimum switches gave 0.9 mV.
 - Two tail devices in series left their middle node on femtoamperes at ss_cold, and the trim
-  bench's operating point fell back to a transient solution at 4 of 64 codes (VOUT up to 11 mV
-  off); a single tail device cured it.
+  bench's operating point fell back to a transient solution at 4 of 64 codes; one tail cured it.
 
 **A held code far from mid-scale (R15).** The trim step is 2 Iu/gm1, which follows n UT, while
 a mismatch offset does not. The hold_edge bench sends the code near an end of the range with an
