@@ -98,7 +98,8 @@ def characteristics(values_csv):
         bench = r["figure"].split(".")[0]
         src = SOURCE.get(r["name"], "transistors: block schematic" if bench in BLOCK_BENCHES
                          else "transistors: extracted core, other blocks schematic")
-        out.append(f"| {r['name']}: {r.get('about', '')} | {' and '.join(lim)} | {fmt(min(every))} | "
+        about = r.get("about", "").replace("|", "\\|")
+        out.append(f"| {r['name']}: {about} | {' and '.join(lim)} | {fmt(min(every))} | "
                    f"{typ} | {fmt(max(every))} | {r.get('unit', '')} | {src} |")
     return "\n".join(out)
 
