@@ -171,7 +171,7 @@ logic's own supply current is not simulated (d_cosim has none) and is not estima
 
 | row | limit | reason |
 |---|---|---|
-| calibration_point | ±1 code | the calibration must balance where the closed loop regulates; a code is 0.55 to 0.87 mV |
+| calibration_point | ±1 code | the calibration must balance where the closed loop regulates; a code is 0.55 to 0.87 mV. Missed at ff_hot (+5 codes, +4.3 mV at no load), out of reach after three recorded attempts (signoff/pending) |
 | hold_at_range_edge | ±15 mV | the output limit, for a code near an end of the range, where the trim step's temperature drift is largest |
 | line_peak | ±80 mV | VIN steps of 150 mV in 2 µs at no load: the pass is cut only slowly (design notes, R13), and the runs after the fixes gave −52 to +60 mV |
 | line_settling | 15 µs | the same steps; time back inside ±15 mV |
@@ -206,7 +206,7 @@ balance code, the VIN-good trips, the bias start and the soft-start slope), then
 circuit calibrate itself through d_cosim and the model run its own search on rtl/sar.sv. No code
 is forced on either side.
 
-| corner | code, model | code, transistors | VOUT 0 mA, model / transistors (V) | VOUT 2 mA, model / transistors (V) | difference (mV) |
+| corner | code, model | code, transistors | VOUT 0 mA, model / transistors (V) | VOUT 2 mA, model / transistors (V) | model less transistors at 0 and 2 mA (mV) |
 |---|---|---|---|---|---|
 | tt | 32 | 32 | 1.0009 / 1.0009 | 1.0003 / 1.0003 | -0.01, -0.01 |
 | ss_cold | 30 | 31 | 1.0003 / 1.0008 | 0.9998 / 1.0003 | -0.55, -0.59 |
