@@ -20,9 +20,10 @@ class MeasureError(Exception):
 
 # ---------------------------------------------------------------- reading
 
-def load(path):
+def load(path, rising=True):
     """Read a wrdata file: {column name: array}. An AC file (first column 'frequency') holds
-    re/im pairs, which are joined into complex arrays. Raises MeasureError on any defect."""
+    re/im pairs, which are joined into complex arrays. The first column must rise, unless rising
+    is False (a DC sweep run downwards). Raises MeasureError on any defect."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: missing")
     with open(path) as f:
@@ -50,7 +51,7 @@ def load(path):
         for i in range(1, len(head)):
             out[head[i]] = data[:, i]
     x = data[:, 0]
-    if np.any(np.diff(x) <= 0):
+    if rising and np.any(np.diff(x) <= 0):
         raise MeasureError(f"{path}: {head[0]} does not rise")
     return out
 

@@ -175,20 +175,8 @@ def balance_code(code, dnd, dnd_next):
 
 
 def load_sweep(path):
-    """A DC sweep's wrdata file, which may run downwards: {column name: array}."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: missing")
-    with open(path) as f:
-        rows = [ln.split() for ln in f if ln.strip()]
-    if len(rows) < 3:
-        raise MeasureError(f"{path}: fewer than two data rows")
-    try:
-        data = np.array([[float(x) for x in r] for r in rows[1:]])
-    except ValueError as e:
-        raise MeasureError(f"{path}: unparsed line ({e})") from None
-    if data.ndim != 2 or data.shape[1] != len(rows[0]) or not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: rows do not match the header")
-    return {name: data[:, i] for i, name in enumerate(rows[0])}
+    """A DC sweep's wrdata file, which may run downwards."""
+    return load(path, rising=False)
 
 
 def trip(vin, vok):

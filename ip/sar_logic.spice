@@ -1,33 +1,13 @@
-* sar_logic: the calibration logic of soktrimldo in the ngspice netlist.
-*
-* The state machine is rtl/sar.sv, run as one d_cosim instance of its bench wrapper
-* rtl/sar_cosim.sv, compiled by Verilator into build/sar_cosim.so (`make cosim`).
-* The bridges sit only between that instance and kit standard cells powered from VIN:
-*   pin -> sg13g2_buf_1 -> adc_bridge -> d_cosim -> dac_bridge -> sg13g2_buf_1 / sg13g2_inv_1 -> pin
-* so every logic output that reaches an analog gate comes from a kit cell on VIN, with the
-* cell's own drive and edges, and every input but CLK is squared up by a kit cell before it is read.
-*
-* Port order of the d_cosim instance: its first listed input goes to din's MSB and its first
-* listed output comes from dout's MSB, so the lists below are written in the order of
-*   din  = {f5..f0, frc_en, byp, dec, vok, bok, en, clk}
-*   dout = {c5..c0, rdy, lat_clk, lat_en, ss, cal, t5..t0}
-*
-* Bench-only pins: frc_en and f5..f0 force the trim output (hold bench); the product top ties
-* them to VSS. c5..c0 read the code register for benches.
-*
-* The kit's standard cells: signoff adds the sg13g2_* subcircuits that a deck's netlist uses;
-* an ngspice run outside signoff includes
-*   $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-*
-* "$ROOT" in the d_cosim path is replaced by the project root only in a deck and in the files
-* that it .includes; signoff copies a cell listed in a configuration as it is. So decks read
-* this file with .include "$ROOT/ip/sar_logic.spice" and configurations do not list it.
+* sar_logic: rtl/sar.sv as one d_cosim instance (build/sar_cosim.so), behind kit standard cells on VIN
 
 .subckt sar_logic VIN VSS CLK EN BYP bok vok dec frc_en f5 f4 f3 f2 f1 f0
 + t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 cal calb ss ssb lat_en lat_clk RDY
 + c5 c4 c3 c2 c1 c0
 
 * ---------------------------------------------------------------- inputs
+* Every logic output that reaches an analog gate comes from a kit cell on VIN, with the cell's
+* own drive and edges; the bridges sit only between the d_cosim instance, those cells and the
+* CLK pin.
 * One buf_1 a pin: the smallest kit buffer; it restores the analog blocks' slow bok/vok/dec
 * edges to a cell edge before the logic reads them.
 * CLK is read at the pin. Its edge is already a clean 10 ns one, and a buffer there cut the
@@ -67,9 +47,13 @@ Aadc [f5_i f4_i f3_i f2_i f1_i f0_i fen_i byp_i dec_i vok_i bok_i en_i CLK]
 .model sar_adc adc_bridge in_low=0.35 in_high=0.75 rise_delay=10p fall_delay=10p
 
 * ---------------------------------------------------------------- logic
-* delay 0.3 ns: clock-to-output of a kit flip-flop at tt (estimate), from the clk edge the
-* model sees to its outputs. "$ROOT": the project root, replaced by signoff in decks and the
-* files they include (see the top of this file).
+* d_cosim hands its first listed input to din's MSB and takes its first listed output from
+* dout's MSB, so the lists follow rtl/sar_cosim.sv: din = {f5..f0, frc_en, byp, dec, vok, bok,
+* en, clk}, dout = {c5..c0, rdy, lat_clk, lat_en, ss, cal, t5..t0}. frc_en and f5..f0 are
+* bench-only (hold bench; the product top ties them to VSS), and c5..c0 read the code register.
+* delay 0.3 ns: clock-to-output of a kit flip-flop at tt (estimate).
+* "$ROOT" is replaced by the project root only in a deck and the files it includes, and signoff
+* copies a listed cell as it is, so decks include this file and configurations do not list it.
 Acosim [df5 df4 df3 df2 df1 df0 dfen dbyp ddec dvok dbok den dclk]
 +      [dc5 dc4 dc3 dc2 dc1 dc0 drdy dlclk dlen dss dcal dt5 dt4 dt3 dt2 dt1 dt0] sar_cosim
 .model sar_cosim d_cosim simulation="$ROOT/build/sar_cosim.so" delay=0.3n

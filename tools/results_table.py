@@ -17,11 +17,16 @@ def fmt(x):
     return f"{x:.4g}"
 
 
-def table(values_csv):
+def spec_rows():
     rows = []
     for path in LIMITS:
         with open(path, "rb") as f:
             rows += tomllib.load(f).get("spec", [])
+    return rows
+
+
+def table(values_csv):
+    rows = spec_rows()
     seen = {}
     with open(values_csv, newline="") as f:
         for rec in csv.DictReader(f):
@@ -70,10 +75,7 @@ BLOCK_BENCHES = ("bias", "latch", "vgood", "calsw")
 def characteristics(values_csv):
     """Datasheet table: min and max over the three corners, the typical corner's value, the limit
     and where the figure comes from."""
-    rows = []
-    for path in LIMITS:
-        with open(path, "rb") as f:
-            rows += tomllib.load(f).get("spec", [])
+    rows = spec_rows()
     seen = {}
     with open(values_csv, newline="") as f:
         for rec in csv.DictReader(f):
