@@ -43,7 +43,8 @@ with VREF, so the search balances the point at which the closed loop regulates.
 
 Every figure below comes from one run of `signoff run signoff/soktrimldo.toml`, the one that CI
 (`.ci/run` on a clean clone with an empty HOME) made of commit d877784; the commits after it
-change documents and plots only. In every row the core (ea, trimdac, comp, divider) is the
+change documents, plots and comments, and merge two measurement helpers without changing what
+they compute. In every row the core (ea, trimdac, comp, divider) is the
 netlist extracted from its layout; the blocks around it (bias, vgood, calsw, latch, pass, cout)
 are schematics, and signoff labels such a mix "schematic". Ranges are over the bench's
 conditions at that corner (VIN 1.15 and 1.30 V where the row asks, loads, windows); "mismatch"
