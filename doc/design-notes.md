@@ -315,3 +315,13 @@ log, because the flow exits 0 with violations left.
 (bok is ignored in RUN), whose clear resets rsync, rst_n and so rdy. It can only spread a clear,
 and a cleared flop holds until a clock edge; static timing does not see it, because OpenSTA
 disables the clear-to-Q arcs.
+
+**The second circuit fault and CI time.** The first second-circuit fault drew the trim DAC's
+reference with 60 units where 130 were meant (schematic and layout, rebuilt by `make layout`),
+which doubled the trim step, the model's lsb_mv, and was caught by trim_lsb at every corner. Its
+check reran the trim bench (128 operating points, each with gmin stepping) at three corners
+after the spec runs, about 5 minutes of CI's wall time, and the clean-clone CI run of ac55877
+took 26.5 minutes. The fault now wires the VIN-good comparator one divider unit below its tap
+(tests/faults/vgood_tap.patch): the rising trip, the model's vok_rise_v, moves from 1.10 to
+1.22 V, and vin_good_trip catches it at every corner within 20 seconds (one run each on a
+patched clone: 1.2214, 1.2219 and 1.2207 V).
