@@ -42,9 +42,8 @@ with VREF, so the search balances the point at which the closed loop regulates.
 ## Results
 
 Every figure below comes from one run of `signoff run signoff/soktrimldo.toml`, the one that CI
-(`.ci/run` on a clean clone with an empty HOME) made of commit d877784; the commits after it
-change documents, plots and comments, and merge two measurement helpers without changing what
-they compute. In every row the core (ea, trimdac, comp, divider) is the
+(`.ci/run` on a clean clone with an empty HOME) made of commit 95ab011; the commits after it
+change documents and plots only. In every row the core (ea, trimdac, comp, divider) is the
 netlist extracted from its layout; the blocks around it (bias, vgood, calsw, latch, pass, cout)
 are schematics, and signoff labels such a mix "schematic". Ranges are over the bench's
 conditions at that corner (VIN 1.15 and 1.30 V where the row asks, loads, windows); "mismatch"
@@ -129,12 +128,13 @@ While designing, one bench at one corner:
 
 ## Run times
 
-The same CI run on this machine (8 cores): `make run` 75 s, `make test` 1412 s, the whole
-`.ci/run` 24 minutes 48 seconds of wall time and 145 CPU-minutes of its children, so a 2-core
+The same CI run on this machine (8 cores): `make run` 110 s, `make test` 1262 s, the whole
+`.ci/run` 22 minutes 53 seconds of wall time and 155 CPU-minutes of its children, so a 2-core
 machine needs a little over an hour. The whole-circuit runs (enable 33 times with the VIN values
 and mismatch samples, hold 15 times with three transients each, power_up 3 times, and the model
 bench's three) take most of it. The design notes ("CI time") say how the clock input and a node
-shunt took them from 400 to 145 CPU-minutes.
+shunt took them from about 400 to 155 CPU-minutes; an earlier run of the same design took 24
+minutes 48 seconds, so the wall time varies by a few percent from run to run.
 
 ## Files
 
