@@ -8,7 +8,8 @@ Ren ven en 1k
 Xdut vin 0 vout vref en ldo_blocks
 
 * The analog top in RUN (cal low, soft start off, latch off, code 100000), each block on its own
-* 0 V source from VIN. The divider's current runs from VOUT, so it is part of the pass's.
+* 0 V source from VIN. The divider's current runs from VOUT, so it is part of the pass's. A bench
+* copy of ip/ldo.spice's wiring: a change there must be made here too.
 .subckt ldo_blocks VIN VSS VOUT VREF EN
 Vbias  VIN vin_bias  0
 Vvg    VIN vin_vg    0

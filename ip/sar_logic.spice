@@ -39,7 +39,7 @@ XCf2   f2_i   VSS cparasitic c=2f
 XCf1   f1_i   VSS cparasitic c=2f
 XCf0   f0_i   VSS cparasitic c=2f
 
-* Thresholds 0.35/0.75 V: a cell output is read only once it has left the middle of
+* Thresholds 0.35/0.75 V: a cell output (or CLK) is read only once it has left the middle of
 * 1.15..1.30 V; in between it is UNKNOWN, which the two-state model ignores (keeps the old
 * value). 10 ps: the cells model the delay, the bridge adds next to none.
 Aadc [f5_i f4_i f3_i f2_i f1_i f0_i fen_i byp_i dec_i vok_i bok_i en_i CLK]
