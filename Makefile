@@ -89,11 +89,17 @@ sweep-rz-bleed:
 clean:
 	rm -rf build/sar_cosim.so $(VLNG_DIR) build/logic $(VENV)
 
-# The drawn core (ea, trimdac, comp, divider) from layout/core.py, and its picture for the docs.
+# DRAWN BLOCKS
+# Each cell from its own klayout.db script (layout/CELL.py) into build/gds/CELL.gds, and the
+# pictures for the docs. Always redrawn: a planted layout fault patches a script in a copy.
+LAYOUT_CELLS := core cout calsw vgood
+
 .PHONY: layout
 layout:
 	mkdir -p build/gds
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+	for cell in $(LAYOUT_CELLS); do \
+	  KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/$$cell.py || exit 1; \
+	done
 	python3 layout/render.py build/gds/core.gds doc/core_layout.png
 
 # The calibration logic through the kit's stock OpenROAD flow (build/flow/): route violations,
@@ -111,4 +117,4 @@ model-records:
 # LU.b and wide-metal spacing measured on the drawn core by the project's own script.
 .PHONY: rules
 rules:
-	python3 layout/rules.py build/gds/core.gds
+	python3 layout/rules.py --no-nplus cout $(addprefix build/gds/,$(addsuffix .gds,$(LAYOUT_CELLS)))

@@ -10,6 +10,15 @@ Ren ven en 1k
 Xdut vin 0 vout vref en inn inn ldo_run
 Iload vout 0 0
 .include $ROOT/benches/ldo_run.spice
+
+* PROBE FINGER
+* One 5/0.13 um finger of the pass, outside the IP, with its gate, source and drain copied from the
+* pass by controlled sources. Its VSD,sat is that of the array, whose extracted fingers are
+* renumbered and cannot be probed by name.
+Eg pg 0 xdut.xldo.ng 0 1
+Es ps 0 vin 0 1
+Ed pd 0 vout 0 1
+XMprobe pd pg ps ps sg13_lv_pmos w=5u l=0.13u
 .option method=gear reltol=1e-4
 .control
 op
@@ -19,7 +28,7 @@ op
 let vsd = v(vin) - v(vout)
 echo "vout_2m $&v(vout)" >> dc.txt
 echo "vsd_2m $&vsd" >> dc.txt
-echo "vdsat_2m $&@n.xdut.xldo.xpass.xmp.nsg13_lv_pmos[vdss]" >> dc.txt
+echo "vdsat_2m $&@n.xmprobe.nsg13_lv_pmos[vdss]" >> dc.txt
 echo "ng_2m $&v(xdut.xldo.ng)" >> dc.txt
 .endc
 .end

@@ -43,10 +43,4 @@ XPe1 me enr VIN VIN sg13_lv_pmos w=20u l=0.13u ng=4
 XPe2 ng enr me  VIN sg13_lv_pmos w=20u l=0.5u ng=4
 XNe  me enr VSS VSS sg13_lv_nmos w=0.3u l=1u
 
-* WIRE LOADS
-XCwc mc VSS cparasitic c=3f
-XCwe me VSS cparasitic c=3f
-XCwi enb VSS cparasitic c=2f
-XCwr enr VSS cparasitic c=3f
-
 .ends calsw

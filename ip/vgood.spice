@@ -12,7 +12,8 @@
 * Current at tt, 1.2 V: divider ~125 nA + tail ~30 nA + second stage ~15 nA.
 .subckt vgood VIN VSS VREF en vbn vok
 
-* ---- divider: 22 rhigh units of ~0.44 Mohm (tt) + hysteresis piece
+* DIVIDER
+* 22 rhigh units of ~0.44 Mohm (tt) and the hysteresis piece
 XRt1  VIN  t1  VSS rhigh w=0.5u l=13u b=9            ; Rt = 12 units
 XRt2  t1   t2  VSS rhigh w=0.5u l=13u b=9
 XRt3  t2   t3  VSS rhigh w=0.5u l=13u b=9
@@ -39,7 +40,7 @@ XRh   nh   nb  VSS rhigh w=0.5u l=13u b=3            ; Rb2 ~ 0.4 unit: ~23 mV of
 XMh   nh   o2  nb  VSS sg13_lv_nmos w=0.3u l=0.13u   ; shorts Rb2 while VIN is not good
 XMen  nb   en  VSS VSS sg13_lv_nmos w=0.5u l=0.13u   ; divider off while en is low
 
-* ---- first stage: NMOS pair, PMOS mirror, tail from vbn
+* FIRST STAGE
 XMa   d1   tap cs  VSS sg13_lv_nmos w=4u l=2u        ; 8 um2 each: sigma(offset) ~2 mV
 XMb   o1   VREF cs VSS sg13_lv_nmos w=4u l=2u
 XMla  d1   d1  VIN VIN sg13_lv_pmos w=2u l=2u        ; mirror load, unit size
@@ -47,7 +48,7 @@ XMlb  o1   d1  VIN VIN sg13_lv_pmos w=2u l=2u
 XMt   cs   vbn te  VSS sg13_lv_nmos w=1u l=6u        ; tail ~30 nA (about Ib/3)
 XMte  te   en  VSS VSS sg13_lv_nmos w=0.5u l=0.13u   ; tail off while en is low
 
-* ---- second stage and output
+* SECOND STAGE AND OUTPUT
 XMs   o2   o1  VIN VIN sg13_lv_pmos w=1u l=1u        ; o1 high (VIN good) turns it off
 XMcs  o2   vbn ce  VSS sg13_lv_nmos w=0.5u l=6u      ; sink ~15 nA: o2 low when VIN is good
 XMce  ce   en  VSS VSS sg13_lv_nmos w=0.5u l=0.13u   ; sink off while en is low
@@ -55,11 +56,4 @@ XMpu  o2   en  VIN VIN sg13_lv_pmos w=0.3u l=0.13u   ; en low: o2 high, vok low
 XMop  vok  o2  VIN VIN sg13_lv_pmos w=0.3u l=1u      ; output inverter, long devices: little through
 XMon  vok  o2  VSS VSS sg13_lv_nmos w=0.15u l=1u     ;   current while o2 crosses mid-rail
 
-* ---- estimated wire loads
-XCw1 tap VSS cparasitic c=3f
-XCw2 cs  VSS cparasitic c=2f
-XCw3 d1  VSS cparasitic c=2f
-XCw4 o1  VSS cparasitic c=2f
-XCw5 o2  VSS cparasitic c=2f
-XCw6 vok VSS cparasitic c=3f
 .ends vgood

@@ -233,15 +233,10 @@ def place(box, dbu):
             f"{box.right * dbu:.3f}, {box.top * dbu:.3f}) um")
 
 
-def main(argv):
-    parser = argparse.ArgumentParser(
-        description="Measure LU.b and the wide-metal spacing rules of SG13G2 on a flattened GDS cell.")
-    parser.add_argument("gds")
-    parser.add_argument("--cell", help="cell to judge (default: the single top cell)")
-    arguments = parser.parse_args(argv)
-
+def judge_cell(path, cell_name, no_nplus):
+    """Prints the figures of one cell; returns 0 (rules hold), 1 (broken) or 2 (can't judge)."""
     try:
-        layout, cell = load(arguments.gds, arguments.cell)
+        layout, cell = load(path, cell_name)
     except LayoutError as error:
         print(f"rules.py: error: {error}", file=sys.stderr)
         return 2
@@ -252,7 +247,7 @@ def main(argv):
 
     errors = []
     broken = []
-    lines = []
+    lines = [f"== {cell.name} ({path})"]
 
     try:
         distance, far_areas = latchup(layout, cell)
@@ -269,7 +264,10 @@ def main(argv):
         if far_areas:
             broken.append("LU.b")
     except LayoutError as error:
-        errors.append(str(error))
+        if cell.name in no_nplus and "no N+ area" in str(error):
+            lines.append("lu_b: no N+ area outside a well, as declared by --no-nplus")
+        else:
+            errors.append(str(error))
 
     try:
         margins, judged, spaces = wide_metal(layout, cell)
@@ -291,14 +289,27 @@ def main(argv):
 
     print("\n".join(lines))
     for error in errors:
-        print(f"rules.py: error: {error}", file=sys.stderr)
+        print(f"rules.py: error: {cell.name}: {error}", file=sys.stderr)
     if errors:
         return 2
     if broken:
-        print("broken: " + ", ".join(broken))
+        print(f"broken in {cell.name}: " + ", ".join(broken))
         return 1
-    print("LU.b and wide-metal spacing hold")
+    print(f"{cell.name}: LU.b and wide-metal spacing hold")
     return 0
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(
+        description="Measure LU.b and the wide-metal spacing rules of SG13G2 on flattened GDS cells.")
+    parser.add_argument("gds", nargs="+")
+    parser.add_argument("--cell", help="cell to judge (default: the single top cell of each file)")
+    parser.add_argument("--no-nplus", action="append", default=[], metavar="CELL",
+                        help="a cell drawn without N+ outside a well (a capacitor), where LU.b has nothing to judge")
+    arguments = parser.parse_args(argv)
+
+    codes = [judge_cell(path, arguments.cell, arguments.no_nplus) for path in arguments.gds]
+    return max(codes)
 
 
 if __name__ == "__main__":

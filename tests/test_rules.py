@@ -389,6 +389,46 @@ def test_no_wide_line(tmp_path):
     assert "wide-metal spacing has nothing to judge" in result.stderr
 
 
+
+# SEVERAL CELLS
+
+def test_declared_capacitor_without_nplus(tmp_path):
+    path = cases.write_top(tmp_path / "case.gds", spaced_pair("Metal1", 0.35, 0.23, 5))
+    result = judge(path, "--no-nplus", "top")
+    assert result.code == 0, result.stdout + result.stderr
+    assert "lu_b: no N+ area outside a well, as declared" in result.stdout
+
+
+def test_declared_cell_with_nplus_is_judged(tmp_path):
+    path = cases.write_top(tmp_path / "case.gds",
+                           cases.latchup_case(nplus(0, 0, 2, 2), tie(21, 0, 23, 2)))
+    result = judge(path, "--no-nplus", "top")
+    assert result.code == 1
+    assert result.figures["lu_b_max_distance_um"] == pytest.approx(21.0, abs=TOLERANCE)
+
+
+def test_worst_of_two_files_in_both_orders(tmp_path):
+    good = cases.write_top(tmp_path / "good.gds",
+                           cases.latchup_case(nplus(0, 0, 2, 2), tie(19, 0, 21, 2)))
+    bad = cases.write_top(tmp_path / "bad.gds",
+                          cases.latchup_case(nplus(0, 0, 2, 2), tie(21, 0, 23, 2)))
+    for paths in ((good, bad), (bad, good)):
+        process = subprocess.run([sys.executable, SCRIPT, *map(str, paths)],
+                                 capture_output=True, text=True)
+        assert process.returncode == 1
+        assert process.stdout.count("lu_b_max_distance_um = ") == 2
+        assert "lu_b_max_distance_um = 21.000" in process.stdout
+        assert "broken in top: LU.b" in process.stdout
+
+
+def test_missing_second_file_fails(tmp_path):
+    good = cases.write_top(tmp_path / "good.gds",
+                           cases.latchup_case(nplus(0, 0, 2, 2), tie(19, 0, 21, 2)))
+    process = subprocess.run([sys.executable, SCRIPT, str(good), str(tmp_path / "none.gds")],
+                             capture_output=True, text=True)
+    assert process.returncode == 2
+    assert "no such file" in process.stderr
+
 # KIT VALUES
 
 def test_values_match_kit():
