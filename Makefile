@@ -1,7 +1,3 @@
-# soktrimldo: build, run and test targets.
-#   make run    the whole circuit at typical (enable bench at tt, VIN 1.2 V): prints VOUT
-#   make test   measurement tests, logic lint and reset test, then `signoff run` (every row)
-
 SHELL := /bin/bash
 
 RTL       := rtl/sar.sv
@@ -92,7 +88,7 @@ clean:
 # DRAWN BLOCKS
 # Each cell from its own klayout.db script (layout/CELL.py) into build/gds/CELL.gds, and the
 # pictures for the docs. Always redrawn: a planted layout fault patches a script in a copy.
-LAYOUT_CELLS := core cout calsw vgood
+LAYOUT_CELLS := core cout calsw vgood bias
 
 .PHONY: layout
 layout:

@@ -1,12 +1,4 @@
 #!/usr/bin/env python3
-"""Figures of soktrimldo's benches, read from the data files that the decks write.
-
-Each deck writes its waveforms with ngspice's `wrdata` (wr_singlescale, wr_vecnames) into its run
-folder; signoff then runs `python3 benches/measure.py BENCH` there (the bench's `post`), which
-prints "name = number" lines. Anything missing, empty, garbled or unmeasurable raises MeasureError:
-the script exits non-zero and prints no figure for it, so the row fails instead of passing on a
-stale or zero value. Tests: tests/test_measure.py.
-"""
 import math
 import os
 import sys
@@ -18,7 +10,7 @@ class MeasureError(Exception):
     """A figure that cannot be measured."""
 
 
-# ---------------------------------------------------------------- reading
+# READING
 
 def load(path, rising=True):
     """Read a wrdata file: {column name: array}. An AC file (first column 'frequency') holds
@@ -62,7 +54,7 @@ def column(table, name, path="data"):
     return table[name]
 
 
-# ---------------------------------------------------------------- small-signal
+# SMALL-SIGNAL
 
 def crossover(freq, lg):
     """Unity-gain frequency and phase margin of a loop gain lg(f) (negative feedback taken out, so
@@ -91,7 +83,7 @@ def gain_db_at(freq, h, f0):
     return float(np.interp(math.log10(f0), np.log10(freq), 20 * np.log10(np.abs(h))))
 
 
-# ---------------------------------------------------------------- transient
+# TRANSIENT
 
 def value_at(t, y, t0):
     if not t[0] <= t0 <= t[-1]:
@@ -141,6 +133,27 @@ def worst_error(t, y, t0, t1, ref):
     return float(d[np.argmax(np.abs(d))])
 
 
+def reversals(t, y, t0, t1, size):
+    """Number of times y turns back by more than size in [t0, t1]: a ringing step response turns
+    once or twice, a burst of spikes many times."""
+    sel = (t >= t0) & (t <= t1)
+    if np.count_nonzero(sel) < 2:
+        raise MeasureError("window holds fewer than two samples")
+    w = y[sel]
+    count = 0
+    high = low = w[0]
+    direction = 0
+    for value in w[1:]:
+        high, low = max(high, value), min(low, value)
+        if direction >= 0 and high - value > size:
+            count += direction > 0
+            direction, low = -1, value
+        elif direction <= 0 and value - low > size:
+            count += direction < 0
+            direction, high = 1, value
+    return count
+
+
 def extreme_dev(t, y, t0, t1, ref, sign):
     """Largest excursion of y beyond ref in [t0, t1]: sign -1 for a drop (ref - min), +1 for a
     rise (max - ref). Never negative."""
@@ -152,7 +165,7 @@ def extreme_dev(t, y, t0, t1, ref, sign):
     return max(0.0, float(dev))
 
 
-# ---------------------------------------------------------------- benches
+# BENCHES
 
 LOADS = ["0", "10u", "100u", "500u", "1m", "2m"]
 
@@ -208,8 +221,9 @@ def bench_step(out):
 
 def bench_line(out):
     """line_0.dat, line_2m.dat: VIN steps at step1, step2, step3 (2 us edges) at no load and 2 mA.
-    For each step: peak_mv, the largest deviation from VOUT just before it, with its sign, and
-    settle_us, the time until VOUT stays inside 1.000 V +-15 mV, before the next step."""
+    For each step: peak_mv, the largest deviation from VOUT just before it, with its sign,
+    settle_us, the time until VOUT stays inside 1.000 V +-15 mV, before the next step, and
+    reversals, the turns of VOUT by more than REVERSAL_V within 10 us of the step."""
     times = load_params("line_times.txt")
     starts = [times[k] for k in sorted(times) if k.startswith("step")]
     if not starts:
@@ -224,6 +238,7 @@ def bench_line(out):
             v0 = value_at(t, v, t0)
             out("peak_mv", 1e3 * worst_error(t, v, t0, t1, v0))
             out("settle_us", 1e6 * settle_time(t, v, t0, VOUT_NOM - BAND, VOUT_NOM + BAND, t1))
+            out("reversals", reversals(t, v, t0, min(t0 + 10e-6, t1), REVERSAL_V))
 
 
 def bench_hold_edge(out):
@@ -300,6 +315,7 @@ def load_params(path):
 
 VOUT_NOM = 1.000
 BAND = 0.015
+REVERSAL_V = 0.005
 
 
 def code_at(tab, t, t0, path, pins="v(xdut.c{k})"):

@@ -13,14 +13,14 @@ XM2e y vbn s VSS sg13_lv_nmos w=1u l=2u
 XM2f y vbn s VSS sg13_lv_nmos w=1u l=2u
 XM2g y vbn s VSS sg13_lv_nmos w=1u l=2u
 XM2h y vbn s VSS sg13_lv_nmos w=1u l=2u
-XR1 s r1 VSS rppd w=0.5u l=15.3u b=20                ; R = 4 identical rppd units, ~0.62 Mohm:
-XR2 r1 r2 VSS rppd w=0.5u l=15.3u b=20               ; sets I2 = n*UT*ln(K')/R ~ 100 nA at tt
-XR3 r2 r3 VSS rppd w=0.5u l=15.3u b=20
-XR4 r3 rf VSS rppd w=0.5u l=15.3u b=20
+XR1 s r1 VSS rppd w=0.5u l=27.32u b=11               ; R = 4 identical rppd units, ~0.68 Mohm:
+XR2 r1 r2 VSS rppd w=0.5u l=27.32u b=11              ; sets I2 = n*UT*ln(K')/R ~ 100 nA at tt
+XR3 r2 r3 VSS rppd w=0.5u l=27.32u b=11
+XR4 r3 rf VSS rppd w=0.5u l=27.32u b=11
 XMcut rf EN VSS VSS sg13_lv_nmos w=1u l=0.13u        ; opens R's foot when EN is low (~2 kohm on, 0.3 % of R)
 XM3 vbp vbp VIN VIN sg13_lv_pmos w=2u l=2u           ; unit PMOS diode: defines vbp (carries I2)
-XRd1 vbp rd VSS rppd w=0.5u l=15.3u b=20           ; Rd = R/2: detector's boost I2*Rd ~ 31 mV
-XRd2 rd y VSS rppd w=0.5u l=15.3u b=20
+XRd1 vbp rd VSS rppd w=0.5u l=27.32u b=11            ; Rd = R/2: detector's boost I2*Rd ~ 34 mV
+XRd2 rd y VSS rppd w=0.5u l=27.32u b=11
 XM4 vbn vbp VIN VIN sg13_lv_pmos w=1.55u l=2u        ; feeds M1 with 0.78*I2 (DIBL correction above)
 
 * BIAS-GOOD DETECTOR
@@ -54,15 +54,4 @@ XSn1 vbn enb sn VSS sg13_lv_nmos w=0.5u l=0.13u      ; vbn -> VSS; stacked pair:
 XSn2 sn enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u      ;   vbn stays small against I1 at ff_hot
 XSd1 det enb sd VSS sg13_lv_nmos w=0.5u l=0.13u      ; det -> VSS: re-arms the start-up and forces
 XSd2 sd enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u      ;   bok low while EN is low
-
-* WIRE LOADS
-XCw1 vbp VSS cparasitic c=5f
-XCw2 vbn VSS cparasitic c=5f
-XCw3 y VSS cparasitic c=3f
-XCw4 s VSS cparasitic c=3f
-XCw5 det VSS cparasitic c=2f
-XCw6 detb VSS cparasitic c=2f
-XCw7 enb VSS cparasitic c=2f
-XCw9 enbuf VSS cparasitic c=2f
-XCw8 bok VSS cparasitic c=3f
 .ends bias

@@ -1,6 +1,3 @@
-"""Tests of benches/measure.py: known answers (tight enough to catch a factor of 2 or a swapped
-sign or edge), unequal values in both orders where a figure picks one, and missing or garbled
-input, which must fail."""
 import math
 import os
 import subprocess
@@ -41,7 +38,7 @@ def run(bench, cwd):
     return p.returncode, figs, p.stderr
 
 
-# ------------------------------------------------------------ load
+# LOAD
 
 def test_load_missing(tmp_path):
     with pytest.raises(m.MeasureError):
@@ -76,7 +73,7 @@ def test_load_ac_pairs(tmp_path):
     assert tab["v(x)"][1] == 3 - 4j
 
 
-# ------------------------------------------------------------ small signal
+# SMALL SIGNAL
 
 def two_pole(f, fu0, fp):
     """Integrator with unity gain at fu0 times a pole at fp (gain 1e4 flat below 1 Hz)."""
@@ -120,7 +117,7 @@ def test_gain_db_at():
         m.gain_db_at(f, h, 1e6)
 
 
-# ------------------------------------------------------------ transient
+# TRANSIENT
 
 def test_settle_known_entry_from_above_and_below():
     t = np.linspace(0, 100e-6, 10001)
@@ -157,6 +154,39 @@ def test_extreme_dev_both_signs():
     assert m.extreme_dev(t, y, 0, 10e-6, 1.0, +1) == pytest.approx(0.03, abs=1e-3)
 
 
+
+def test_reversals_known_counts():
+    t = np.linspace(0, 10e-6, 2001)
+    ramp = 1.0 + 0.003 * t / 10e-6                                # 3 mV, below the size
+    assert m.reversals(t, ramp, 0, 10e-6, 0.005) == 0
+    ring = 1.0 + 0.06 * np.exp(-t / 2e-6) * np.sin(2 * np.pi * t / 4e-6)
+    # peaks near +36, -13, +4.9, -1.8 mV: swings of 49, 18 and 6.7 mV turn, 2.5 mV does not
+    assert m.reversals(t, ring, 0, 10e-6, 0.005) == 3
+    burst = 1.0 + np.where((t // 0.25e-6) % 2 == 0, 0.03, -0.03)   # 40 half periods of 60 mV
+    assert m.reversals(t, burst, 0, 10e-6, 0.005) == 39
+    assert m.reversals(t, burst, 0, 10e-6, 0.1) == 0              # size above the swing
+    assert m.reversals(t, -burst, 0, 10e-6, 0.005) == 39           # sign swapped
+
+
+def test_reversals_window_outside_fails():
+    t = np.linspace(0, 10e-6, 101)
+    with pytest.raises(m.MeasureError):
+        m.reversals(t, np.ones_like(t), 20e-6, 30e-6, 0.005)
+
+
+def test_bench_line_burst_counted(tmp_path):
+    t = np.linspace(0, 110e-6, 11001)
+    v = np.full_like(t, 1.0)
+    burst = (t > 50e-6) & (t < 52e-6)
+    v[burst] += np.where(((t[burst] - 50e-6) // 0.25e-6) % 2 == 0, 0.03, -0.03)
+    for load, trace in (("0", np.full_like(t, 1.0)), ("2m", v)):
+        write_tran(str(tmp_path / f"line_{load}.dat"), t, {"v(vout)": trace, "v(vin)": np.full_like(t, 1.2)})
+    (tmp_path / "line_times.txt").write_text("step1 20e-6\nstep2 50e-6\nstep3 80e-6\nt_end 110e-6\n")
+    rc, figs, err = run("line", tmp_path)
+    assert rc == 0, err
+    assert figs["reversals"] == [0, 0, 0, 0, 8, 0]   # 8 half periods, then back
+    assert max(figs["peak_mv"]) == pytest.approx(30, abs=0.5)
+
 def test_mean_between_ramp():
     t = np.linspace(0, 10e-6, 11)
     y = t * 1e6          # 0..10
@@ -165,7 +195,7 @@ def test_mean_between_ramp():
         m.mean_between(t, y, 2e-6, 20e-6)
 
 
-# ------------------------------------------------------------ benches, through the CLI
+# BENCHES, THROUGH THE CLI
 
 def _write_trim(tmp_path, v):
     with open(tmp_path / "trim.dat", "w") as f:
@@ -291,7 +321,7 @@ def test_unknown_bench_fails(tmp_path):
     assert rc != 0
 
 
-# ------------------------------------------------------------ whole-circuit benches
+# WHOLE-CIRCUIT BENCHES
 
 def _edit_column(path, name, fn):
     """Rewrite one column of a wrdata file in place: value = fn(time, value)."""
@@ -507,7 +537,7 @@ def test_clean_run_log_passes(tmp_path):
     assert rc == 0, err
 
 
-# ------------------------------------------------------------ worst instant in a window
+# WORST INSTANT IN A WINDOW
 
 @pytest.mark.parametrize("up,down,want", [(0.020, 0.010, 20.0), (0.010, 0.020, -20.0)])
 def test_worst_error_both_orders(up, down, want):
