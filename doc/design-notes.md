@@ -128,6 +128,22 @@ at no load, so the line rows take their limits from this (+-80 mV, 15 us).
 The hold bench now opens each window 15 to 30 us after the last change and fails the run unless
 VOUT has settled within 1 mV there; it prints the settling time (hold at tt: 3.2 to 18.5 us).
 
+**Bursts on VOUT while VIN rises at 2 mA (R22).** The line bench at 2 mA showed a train of
+spikes (about +36/-52 mV at tt, 9 to 11 turns of VOUT in 10 us) while VIN rose 150 mV in 2 us.
+Inner nodes at tt (a copy of the line deck, schematic netlists) showed the cause: ng must rise
+with VIN, which takes about 1 uA against Cc at 75 mV/us, while Mic gives 80 nA. The class-AB
+pull-up then fired, and since y was a comparator node, Pu turned fully on, kicked ng by I·Rz and
+cut the pass, VOUT fell, y recovered, and the cycle repeated every 0.5 us. Tried on copies of
+the line and step decks at three corners: a 3 pF capacitor from VIN to ng (worse, 17 turns),
+Rz 5 kohm (6 turns, worse falling edge), 50 to 200 kohm in series with Pu (200 kohm removed the
+burst at tt, but 7 turns stayed at ff_hot and release recovery at ss_cold rose to 8.3 us), a
+current source from vbp feeding Pu without the clamp (limit cycles at no load, as in R13), and a
+mirrored VIN slope into ng (no change). Fix: a diode Mdy at y, its source at px like Pu's, so
+the excess of Mcg over Iy is mirrored into ng about 50 times instead of switching Pu fully on.
+Line at tt: one notch of 20 mV when the pull-up takes over, then VOUT follows smoothly; at most
+3 turns at any corner, and release recovery 4.7 to 5.2 us. The row line_reversals (at most 4
+turns of more than 5 mV within 10 us of a step) now watches for it.
+
 ## Calibration
 
 **The search ran to code 111111.** The first whole-circuit enable run at tt kept every trial bit
