@@ -42,9 +42,11 @@ XMgn  ng  calb nd  VSS sg13_lv_nmos w=1u l=0.5u
 * into ng. Iy = 6 Ir keeps Pu off at rest at ff_hot, where Mcg carries 2.3 Ir (3 Ir gave -9 deg).
 * Without Mdy, y was a comparator node and Pu fired at full strength in bursts of about 0.5 us
 * while VIN rose 150 mV in 2 us at 2 mA (R22): each firing kicked ng through Rz and VOUT swung
-* +-40 mV. Mdy's source is px, Pu's own, so the ratio holds with the clamp's drop.
+* +-40 mV. Mdy sits on its own clamp Mpd2, a 1/53 copy of Mpd: on Pu's clamp its current kept px
+* low after a release, and the pass, 25 times Mpd, stayed on.
 XMiy  y   vbp VIN VIN sg13_lv_pmos w=2.4u l=5u
-XMdy  y   y   px  VIN sg13_lv_pmos w=0.15u l=4u
+XMdy  y   y   px2 VIN sg13_lv_pmos w=0.15u l=4u
+XMpd2 px2 px2 VIN VIN sg13_lv_pmos w=0.75u l=0.13u
 XMpu  ng  y   px  VIN sg13_lv_pmos w=1u l=0.5u
 * Mpd clamps ng one diode below VIN. Without it, or at 10x its width, Pu cut the pass off and the
 * loop fell into a limit cycle; at this width the pass keeps ~25x Pu's current (R13).

@@ -294,7 +294,8 @@ EA_DEVICES = [
     ("Mcg",  "nmos", 1.0,  8.0,  1, 1,  "y",   "vb",   "n1",  "VSS"),
     ("Miy",  "pmos", 2.4,  5.0,  1, 1,  "y",   "vbp",  "VIN", "VIN"),
     ("Mpu",  "pmos", 1.0,  0.5,  1, 1,  "ng",  "y",    "px",  "VIN"),
-    ("Mdy",  "pmos", 0.15, 4.0,  1, 1,  "y",   "y",    "px",  "VIN"),
+    ("Mdy",  "pmos", 0.15, 4.0,  1, 1,  "y",   "y",    "px2", "VIN"),
+    ("Mpd2", "pmos", 0.75, 0.13, 1, 1,  "px2", "px2",  "VIN", "VIN"),
     ("Mpd",  "pmos", 40.0, 0.13, 8, 1,  "px",  "px",   "VIN", "VIN"),
     ("Mic",  "pmos", 4.0,  5.0,  1, 1,  "nd",  "vbp",  "VIN", "VIN"),
     ("Mcs",  "nmos", 1.2,  25.0, 1, 1,  "nd",  "n1",   "nsr", "VSS"),
@@ -313,7 +314,7 @@ EA_ROWS = [
     ("VSS", ("D A B B A D", {"A": "Mn1", "B": "Mn2"})),
     ("s",   ("D A B A B A B D", {"A": "Mp1", "B": "Mp2"})),
     ("s",   ("D B A B A B A D", {"A": "Mp1", "B": "Mp2"})),
-    ("VIN", ["Mt", "Mir", "Miy", "Mdy", "Mic", "Mpu", "Mpd", "Mgp"]),
+    ("VIN", ["Mt", "Mir", "Miy", "Mdy", "Mpd2", "Mic", "Mpu", "Mpd", "Mgp"]),
 ]
 EA_PORTS = ["VIN", "VSS", "inp", "inn", "vbp", "vbn", "ssb", "cal", "calb", "n1", "n1d", "nd", "ng"]
 

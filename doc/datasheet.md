@@ -56,8 +56,14 @@ the temperature does; bok is ignored once RDY is high, so a bias dip does not re
 Note that VOUT is not held low before RDY. In the power_up bench (VIN from 0 in 20 µs with EN
 high, VREF already at 0.5 V) VOUT sits at 0.03 to 0.24 V with VIN at 0 and rises to 0.15 to
 0.26 V while VIN passes 0.3 to 0.5 V, before the logic leaves reset and holds the pass off
-(ff_hot to ss_cold). The cause of the level at VIN = 0 was not traced. A load that cannot take
-this must be held off until RDY.
+(ff_hot to ss_cold). The path is VREF itself: with VIN near 0 the logic's outputs cal and calb
+are at VSS, so the PMOS halves of the calibration switches conduct (source at 0.5 V, gate at
+0 V), VREF reaches inn and fb, and the divider's upper leg lifts VOUT. An operating-point sweep
+of the analog top at tt with cal and calb at VSS (schematic blocks, run beside the sign-off)
+gave VOUT 0.13, 0.21, 0.30, 0.28, 0.03 and 0.01 V at VIN 0, 0.1, 0.2, 0.3, 0.4 and 0.5 V, with
+1.1 to 1.5 µA drawn from VREF, and 0.3 mV at VIN 0 with VREF at 0 V. The largest level is
+therefore about 0.3 V, and it ends once VIN passes about 0.4 V. A load that cannot take this
+must be held off until RDY.
 
 ## Electrical characteristics
 

@@ -138,10 +138,14 @@ the line and step decks at three corners: a 3 pF capacitor from VIN to ng (worse
 Rz 5 kohm (6 turns, worse falling edge), 50 to 200 kohm in series with Pu (200 kohm removed the
 burst at tt, but 7 turns stayed at ff_hot and release recovery at ss_cold rose to 8.3 us), a
 current source from vbp feeding Pu without the clamp (limit cycles at no load, as in R13), and a
-mirrored VIN slope into ng (no change). Fix: a diode Mdy at y, its source at px like Pu's, so
-the excess of Mcg over Iy is mirrored into ng about 50 times instead of switching Pu fully on.
-Line at tt: one notch of 20 mV when the pull-up takes over, then VOUT follows smoothly; at most
-3 turns at any corner, and release recovery 4.7 to 5.2 us. The row line_reversals (at most 4
+mirrored VIN slope into ng (no change). Fix: a diode Mdy at y, so the excess of Mcg over Iy is
+mirrored into ng about 50 times instead of switching Pu fully on. With Mdy on Pu's clamp px, the
+enable bench at tt failed its last window (VOUT 88 mV high 27 us after the 2 mA release at VIN
+1.30 V): Mcg's excess then flowed through Mpd, held px low, and the pass, 25 times Mpd, stayed
+on. Mdy now sits on its own clamp Mpd2, a 1/53 copy of Mpd. Line and step at the three corners
+(copies of the decks, schematic netlists): at most 3 turns, line peak 48 to 55 mV (was 54 to
+58), release overshoot 108 to 119 mV and recovery 3.8 to 4.2 us (was 4.4 to 5.3).
+The row line_reversals (at most 4
 turns of more than 5 mV within 10 us of a step) now watches for it.
 
 ## Calibration
