@@ -88,15 +88,29 @@ clean:
 # DRAWN BLOCKS
 # Each cell from its own klayout.db script (layout/CELL.py) into build/gds/CELL.gds, and the
 # pictures for the docs. Always redrawn: a planted layout fault patches a script in a copy.
-LAYOUT_CELLS := core cout calsw vgood bias
+# The pass's 200 fingers and 32 bleed units are simulated as two devices with m
+# (build/merged/pass.spice, from Magic's netlist by layout/merge_parallel.py): as 232 devices
+# they made every run with the pass 1.5 to 4 times slower.
+LAYOUT_CELLS := core cout calsw vgood bias pass latch
 
 .PHONY: layout
 layout:
-	mkdir -p build/gds
+	mkdir -p build/gds build/merged
 	for cell in $(LAYOUT_CELLS); do \
 	  KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/$$cell.py || exit 1; \
 	done
+	signoff extract $(SIGNOFF_CFG) pass
+	python3 layout/merge_parallel.py build/extracted/pass.spice build/merged/pass.spice
 	python3 layout/render.py build/gds/core.gds doc/core_layout.png
+
+# Schematic against extracted (doc/extraction.md, generated) for the block and loop rows: the
+# benches on the schematics beside the last `signoff run signoff/soktrimldo.toml`
+.PHONY: extraction-table
+extraction-table:
+	signoff sim $(SIGNOFF_CFG) loop psrr step dc trim bias latch vgood --corner tt,ss_cold,ff_hot \
+	  --schematic --samples 0 -j 8 --out build/signoff/schematic
+	python3 tools/extraction_table.py build/signoff/soktrimldo/spec/values.csv \
+	  build/signoff/schematic/spec/values.csv doc/extraction.md
 
 # The calibration logic through the kit's stock OpenROAD flow (build/flow/): route violations,
 # slack at the slow and fast corners, the logic's area.

@@ -2,7 +2,7 @@
 
 .subckt latch VIN VSS inp inn clk en q qb
 
-* ---------------------------------------------------------------- control
+* CONTROL
 * The order of switch and tail edges comes from logic, not from a race: the tail conducts only
 * while c1 and its delayed copy c2 are both high, and the switches close only while both are low.
 * c1b = NAND(clk, en): clk is gated at the first gate, so a running clock costs the cell
@@ -43,7 +43,7 @@ XNt1 trk c1  VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XNt2 trk c2  VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XNt3 trk enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* ---------------------------------------------------------------- isolation switches
+* ISOLATION SWITCHES
 * Minimum NMOS (inputs at 0.5 V: Vgs >= 0.65 V, a few kohm into ~10 fF). Small, so the
 * charge they inject into nd as they open is ~0.1 fC; the core decides on the charge held on
 * gp/gn, so its kickback does not reach nd or VREF.
@@ -56,7 +56,7 @@ XSn gn trk inn VSS sg13_lv_nmos w=0.3u l=0.13u
 XPhp gp en VIN VIN sg13_lv_pmos w=0.15u l=2u
 XPhn gn en VIN VIN sg13_lv_pmos w=0.15u l=2u
 
-* ---------------------------------------------------------------- StrongARM core
+* STRONGARM CORE
 * tail: 2 um / 0.13 um, some 100 uA when on; off (gate at VIN) while en is low.
 XMt  tail rst VIN  VIN sg13_lv_pmos w=2u l=0.13u
 * input pair, separate instances: 2 um x 1 um = 2 um^2 each -> 2.2 mV sigma for the pair.
@@ -74,7 +74,7 @@ XMr2 dn   rst VSS  VSS sg13_lv_nmos w=0.5u l=0.13u
 XMr3 xp   rst VSS  VSS sg13_lv_nmos w=0.5u l=0.13u
 XMr4 xn   rst VSS  VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* ---------------------------------------------------------------- hold latch
+* HOLD LATCH
 * The core returns both outputs low in reset, which this NAND latch reads as hold, so q keeps
 * the decision until the next strobe. inp above inn makes the inp-side PMOS the weaker one, the
 * inn-side output xn wins, and q = 1.
@@ -95,22 +95,5 @@ XPb3 qb en VIN VIN sg13_lv_pmos w=0.5u l=0.13u
 XNb1 qb rb nb1 VSS sg13_lv_nmos w=0.75u l=0.13u
 XNb2 nb1 q nb2 VSS sg13_lv_nmos w=0.75u l=0.13u
 XNb3 nb2 en VSS VSS sg13_lv_nmos w=0.75u l=0.13u
-
-* ---------------------------------------------------------------- wire loads (estimates)
-XCw1  gp   VSS cparasitic c=1f
-XCw2  gn   VSS cparasitic c=1f
-XCw3  tail VSS cparasitic c=2f
-XCw4  dp   VSS cparasitic c=1f
-XCw5  dn   VSS cparasitic c=1f
-XCw6  xp   VSS cparasitic c=2f
-XCw7  xn   VSS cparasitic c=2f
-XCw8  rst  VSS cparasitic c=3f
-XCw9  trk  VSS cparasitic c=3f
-XCw10 c1   VSS cparasitic c=2f
-XCw11 c2   VSS cparasitic c=2f
-XCw12 sb   VSS cparasitic c=1f
-XCw13 rb   VSS cparasitic c=1f
-XCw14 q    VSS cparasitic c=2f
-XCw15 qb   VSS cparasitic c=2f
 
 .ends latch

@@ -208,9 +208,11 @@ def wide_metal(layout, cell):
         projection = math.floor(run / dbu + 1e-6) + 1
         required = round(space / dbu)
         found = []
+        # Unshielded: with shielding, each wide line's own copy in `metal` hid a second wide line
+        # facing it, so two wide lines at any space passed.
         for distance in (required, round((space + SEARCH_BEYOND) / dbu)):
             pairs = metal.separation_check(wide, distance, False, db.Region.Euclidian,
-                                           None, projection, None)
+                                           None, projection, None, False)
             found.extend(pairs.each())
             if distance == required:
                 violations.extend((rule, pair.bbox(), pair.distance() * dbu, space)

@@ -206,6 +206,17 @@ def test_metaln_space_025_passes(tmp_path, layer):
     assert result.figures[f"wide_space_margin_{layer.lower()}_um"] == pytest.approx(0.01, abs=1e-4)
 
 
+
+@pytest.mark.parametrize("layer, space, broken", [("Metal2", 0.22, True), ("Metal2", 0.26, False),
+                                                  ("Metal1", 0.20, True)])
+def test_two_wide_lines_facing(tmp_path, layer, space, broken):
+    shapes = line(layer, 0, 0, 5, 2.0) + line(layer, 0, 2.0 + space, 5, 4.0 + space)
+    result = judge_shapes(tmp_path, cases.wide_case(shapes))
+    assert result.code == (1 if broken else 0), result.stdout + result.stderr
+    required = 0.22 if layer == "Metal1" else 0.24
+    figure = f"wide_space_margin_{layer.lower()}_um"
+    assert result.figures[figure] == pytest.approx(space - required, abs=1e-4)
+
 def test_metal1_line_of_030_is_not_wide(tmp_path):
     shapes = spaced_pair("Metal1", 0.30, 0.21, 5)
     result = judge_shapes(tmp_path, cases.wide_case(shapes, cases.BASE_WIDE))
