@@ -62,7 +62,7 @@ plots: venv
 
 # The main job: one whole-circuit start-up at typical (every analog block on transistors, the
 # logic through d_cosim). Fails unless the row function_tt is met.
-run: cosim layout
+run: cosim layout extracted
 	mkdir -p build
 	signoff sim $(SIGNOFF_CFG) enable --corner tt --samples 0 --at vdd=1.2 | tee build/run.log
 	@grep -E '^enable tt' build/run.log | tr ',' '\n' \
@@ -72,7 +72,7 @@ run: cosim layout
 
 # Every test, then the project's sign-off. Its last line is the verdict: only SIGNOFF PASS is
 # signed off; SIGNOFF OPEN (exit 0) means that all that failed is on signoff/pending.
-test: cosim pytest lint logic-reset layout rules
+test: cosim pytest lint logic-reset layout extracted rules
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 	signoff run signoff/core.toml
@@ -88,20 +88,31 @@ clean:
 # DRAWN BLOCKS
 # Each cell from its own klayout.db script (layout/CELL.py) into build/gds/CELL.gds, and the
 # pictures for the docs. Always redrawn: a planted layout fault patches a script in a copy.
-# The pass's 200 fingers and 32 bleed units are simulated as two devices with m
-# (build/merged/pass.spice, from Magic's netlist by layout/merge_parallel.py): as 232 devices
-# they made every run with the pass 1.5 to 4 times slower.
 LAYOUT_CELLS := core cout calsw vgood bias pass latch
 
 .PHONY: layout
 layout:
-	mkdir -p build/gds build/merged
+	mkdir -p build/gds
 	for cell in $(LAYOUT_CELLS); do \
 	  KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/$$cell.py || exit 1; \
 	done
-	signoff extract $(SIGNOFF_CFG) pass
-	python3 layout/merge_parallel.py build/extracted/pass.spice build/merged/pass.spice
+	python3 layout/overview.py build/gds/overview.gds $(addprefix build/gds/,$(addsuffix .gds,cout core vgood bias pass calsw latch))
+	python3 layout/render.py build/gds/overview.gds doc/layout.png 1000
 	python3 layout/render.py build/gds/core.gds doc/core_layout.png
+
+# The netlists that the sign-off simulates (build/merged/CELL.spice): Magic's, from `signoff
+# extract`, with shorted dummies dropped and the parallel fingers that the schematics write with m
+# joined. As separate devices the pass's 200 fingers made every run with the pass 1.5 to 4 times
+# slower. Matched units (pair, mirror, DAC bits) stay apart, each with its own mismatch draw.
+MERGE_JOIN_pass := --all
+MERGE_JOIN_core := --join xdac_gref@xdac_gref --join vbp@xea_s --join xea_px@xea_px --join vbn@xea_ns
+
+.PHONY: extracted
+extracted:
+	mkdir -p build/merged
+	signoff extract -D merged= $(SIGNOFF_CFG) $(LAYOUT_CELLS)
+	$(foreach cell,$(LAYOUT_CELLS),python3 layout/merge_parallel.py build/extracted/$(cell).spice \
+	  build/merged/$(cell).spice $(MERGE_JOIN_$(cell)) &&) true
 
 # Schematic against extracted (doc/extraction.md, generated) for the block and loop rows: the
 # benches on the schematics beside the last `signoff run signoff/soktrimldo.toml`

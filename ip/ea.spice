@@ -4,12 +4,27 @@
 * STAGE 1
 * tail 4 units = 0.4 uA; W/L 4 keeps VSD,sat ~0.1 V at ss_cold, 1.15 V
 XMt   s   vbp VIN VIN sg13_lv_pmos w=2u l=2u m=4
-* pair W/L 15 in weak inversion: the trim step follows n*UT/gm1 (R7); own well at s
-XMp1  n1d inp s   s   sg13_lv_pmos w=15u l=1u ng=3
-XMp2  n1  inn s   s   sg13_lv_pmos w=15u l=1u ng=3
-* mirror W/L 0.2 holds n1, n1d ~0.16 V up at ff_hot (W/L 1.6 put Mn2 in triode there)
-XMn1  n1d n1d VSS VSS sg13_lv_nmos w=2u l=10u
-XMn2  n1  n1d VSS VSS sg13_lv_nmos w=2u l=10u
+* pair W/L 15 in weak inversion: the trim step follows n*UT/gm1 (R7); own well at s. Written as
+* the six 2.5 um units a side that are drawn: as three 5 um fingers the schematic gave 1.8 dB more
+* loop gain at 1 kHz than the drawing at ss_cold, from the finger width alone
+XMp1a n1d inp s   s   sg13_lv_pmos w=2.5u l=1u
+XMp1b n1d inp s   s   sg13_lv_pmos w=2.5u l=1u
+XMp1c n1d inp s   s   sg13_lv_pmos w=2.5u l=1u
+XMp1d n1d inp s   s   sg13_lv_pmos w=2.5u l=1u
+XMp1e n1d inp s   s   sg13_lv_pmos w=2.5u l=1u
+XMp1f n1d inp s   s   sg13_lv_pmos w=2.5u l=1u
+XMp2a n1  inn s   s   sg13_lv_pmos w=2.5u l=1u
+XMp2b n1  inn s   s   sg13_lv_pmos w=2.5u l=1u
+XMp2c n1  inn s   s   sg13_lv_pmos w=2.5u l=1u
+XMp2d n1  inn s   s   sg13_lv_pmos w=2.5u l=1u
+XMp2e n1  inn s   s   sg13_lv_pmos w=2.5u l=1u
+XMp2f n1  inn s   s   sg13_lv_pmos w=2.5u l=1u
+* mirror W/L 0.2 holds n1, n1d ~0.16 V up at ff_hot (W/L 1.6 put Mn2 in triode there); two
+* 1 um units a side, as drawn
+XMn1a n1d n1d VSS VSS sg13_lv_nmos w=1u l=10u
+XMn1b n1d n1d VSS VSS sg13_lv_nmos w=1u l=10u
+XMn2a n1  n1d VSS VSS sg13_lv_nmos w=1u l=10u
+XMn2b n1  n1d VSS VSS sg13_lv_nmos w=1u l=10u
 
 * GAIN SETTING
 * Mr injects Ir ~8-10 nA into n1d and its twin Mcg takes Ir from n1, so n1 sees n*UT/Ir and

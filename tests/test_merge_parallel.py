@@ -57,3 +57,13 @@ def test_missing_or_empty_netlist_fails(tmp_path):
         result = subprocess.run([sys.executable, SCRIPT, str(path), str(tmp_path / "out.spice")],
                                 capture_output=True, text=True)
         assert result.returncode == 1
+
+
+def test_only_named_groups_join():
+    ref = [finger(f"X{k}", "gref", "VIN", "1p", "1p", w="1u", g="gref") for k in range(3)]
+    dac = [finger(f"X{k + 3}", "d5", "VIN", "1p", "1p", w="1u", g="gref") for k in range(2)]
+    text = mp.merge(ref + dac, joins=["gref@gref"])
+    counts = sorted((d, int(params.get("m", "1"))) for _, (d, _, _, _), _, params in devices(text))
+    assert counts == [("VIN", 1), ("VIN", 1), ("VIN", 3)]
+    assert len(devices(mp.merge(ref + dac, joins=[]))) == 5
+    assert len(devices(mp.merge(ref + dac, joins=["gref"]))) == 2

@@ -15,9 +15,10 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices. The 
 is SystemVerilog (rtl/sar.sv), run inside the whole-circuit ngspice benches through d_cosim
 (Verilator) behind the kit's standard cells, checked by a self-checking bench around a
 real-number model (model/soktrimldo_model.sv) and an Icarus reset test, and taken through the
-kit's stock OpenROAD flow. The core (error amplifier, trim DAC, compensation and divider) is
-drawn by a klayout.db script, and every transistor row simulates its extracted netlist. The
-datasheet is doc/datasheet.md. What is not met is listed in `signoff/pending`.
+kit's stock OpenROAD flow. Every analog block (bias, VIN-good comparator, core, pass, output
+capacitor, latch and calibration switches) is drawn by its own klayout.db script, passes the
+kit's DRC and LVS, and every transistor row simulates its extracted netlist. The datasheet is
+doc/datasheet.md. What is not met is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -143,15 +144,20 @@ minutes 48 seconds, so the wall time varies by a few percent from run to run.
 - `model/soktrimldo_model.sv` the real-number model around rtl/sar.sv, `model/run.sh` its runner,
   `model/records.sh` the records too long for CI (`make model-records`, doc/model-records.md).
 - `flow/` the logic through the kit's stock OpenROAD flow (`make flow`, build/flow/).
-- `layout/core.py` draws the core (`make layout`, build/gds/core.gds); `layout/rules.py` measures
-  LU.b and the wide-metal spacing on it (`make rules`).
+- `layout/CELL.py` draws each block (`make layout`, build/gds/CELL.gds) with the helpers in
+  `layout/draw.py`; `layout/merge_parallel.py` joins the pass's parallel fingers in Magic's
+  netlist (build/merged/pass.spice); `layout/rules.py` measures LU.b and the wide-metal spacing
+  on every drawn cell (`make rules`); `layout/overview.py` and `layout/render.py` make the
+  pictures.
 - `benches/*.sp` ngspice decks; `benches/measure.py`, `benches/model.py` and `benches/post/bias.py`
   their measurements; `tests/` their tests, the layout rules' tests, the logic's bench and reset
   test (`tests/logic/`); `tests/faults/` the planted faults.
-- `signoff/soktrimldo.toml` (kind models: every row, the core extracted) and `signoff/core.toml`
-  (kind analog: DRC, LVS and the loop on the extracted core) with equal copies of the locked
-  limits files; `signoff/pending` what is open.
+- `signoff/soktrimldo.toml` (kind models: every row, every block extracted) and
+  `signoff/core.toml` (kind analog: DRC, LVS and extraction of every drawn block, and the loop on
+  them) with equal copies of the locked limits files; `signoff/pending` what is open.
 - `doc/datasheet.md` the datasheet and its plots (`make plots`, tools/plot_datasheet.py);
   `doc/design-notes.md` design failures with cause and fix; `doc/design_review.rst` the review
   table; `doc/crossings.md` the crossings; `doc/rz-bleed-sweep.md` the loop margin against Rz and
-  the bleed (`make sweep-rz-bleed`).
+  the bleed (`make sweep-rz-bleed`); `doc/extraction.md` schematic against extracted
+  (`make extraction-table`, tools/extraction_table.py); `doc/records/` the recorded attempts of a
+  row out of reach.

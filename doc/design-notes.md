@@ -243,6 +243,60 @@ and 71.1 (ff_hot) deg (`signoff run signoff/core.toml`).
 **Resistors drawn straight.** With bends the rppd PCell's `l` is per leg, so Rdeg and Rz are
 drawn as straight segments in series (four of 47.5 um, two of 38.45 um), each a PCell.
 
+**The output capacitor as first written broke MIM.g (R20).** ip/cout.spice listed four plates of
+129.1 um square (16,667 um2 each), where the kit allows 5625 um2 a device. The capacitor is now
+12 plates of 75 um square (101.4 pF with the edges), top plates joined on TopMetal1 and bottom
+plates on one Metal5 plane, and the schematic lists the same 12 plates.
+
+**A narrow device's gate contact hit its own diffusion.** In the first vgood drawing the 0.15 um
+output NMOS failed Gat.d, Cnt.e and M1.b: the PCell widens a narrow device's source and drain
+Activ to fit contacts, and the gate bar sat 0.2 um above the nominal width. The row helper
+(layout/draw.py, device_rows) now places the bar above max(w, 0.3 um), which leaves every device
+of 0.3 um and wider where it was (the core's extraction is unchanged).
+
+**The VIN-good divider merged into one resistor in LVS.** The divider's Metal3 lines were first
+extended only up to y = 0, below the lowest track of the rows that use them, so tap, nh and nb
+were left unconnected and LVS merged all 23 units in series. The lines now run the cell's full
+height.
+
+**The bias's wire loads and first tracks.** LVS refused the schematic while it still held the
+estimated wire loads (cparasitic, "ideal elements"); they were removed from every drawn block.
+The first bias drawing carried all four field tracks across every channel, which put 41 fF on y
+and 47 fF on vbn (estimates 3 and 5 fF); tracks drawn only where a device lands gave 27 and 40 fF,
+and start-up is about 0.4 us slower than on the schematic. bias.wiring_fF (330 fF) includes about
+185 fF of rppd bodies, which Magic extracts as floating nets with about 23 fF each to VSS.
+
+**The latch's systematic offset from its wiring.** Magic couples wires up to 8 um apart (sidehalo
+8 in the kit's extraction file), so a feed on one side of the StrongARM core or logic closer than
+8 um shows up as offset. The first drawing fed en from the left and VIN and a trk jog from the
+right; it gave -0.09 mV at tt by a lucky cancellation and +0.15 mV once en and trk moved onto the
+axis. en, trk, rst and the supply drops now come down in mirrored pairs, the logic sits more than
+8 um below the core, and a VSS line under track B mirrors the VIN rail over track A (that rail
+alone had given +0.28 mV). A twisted crossing of xp and xn added 56 to 100 aF to xn (+1.0 to
++1.2 mV) and was reverted. What is left is the one crossing of xp and xn that a mirror layout
+cannot make symmetric (dn to xp 3.1 aF above dp to xn): +0.17, +0.11 and +0.32 mV at tt, ss_cold
+and ff_hot on the latch bench. Slips met on the way: the PCells' pSD 0.14 um apart in the logic
+row (pSD.b; one pSD box over the row), a lone middle strip of a two-finger stack under M1.d
+(extended), supply strips 0.07 um short of the rail (M1.b; run into the rail), the two tail
+fingers joined only to their own pair source (LVS split XMt; a Metal2 bridge across the axis),
+and the pair and cross-PMOS rows' pSD 0.30 um apart (row gap 1.0 um).
+
+**The drawn pass made every run slower.** Magic extracts each of the pass's 200 fingers, its 8
+dummies and the 32 bleed units as devices of their own. With them the loop bench took 3.5 times
+and the step bench 4.4 times as long at tt, and an enable run 102 s against 66 s. Identical
+parallel fingers are now joined into one device with m by layout/merge_parallel.py (same model,
+gate, bulk, drain and source nets and sizes; each net's junction area kept; dummies with all
+four terminals on one net dropped), and the sign-off simulates that netlist through the pass's
+`extracted` key, which signoff accepts only if it matches the schematic and holds at least half
+of Magic's capacitance (it holds all of it). Loop and step figures moved by less than 0.1 deg and
+0.1 mV (scratch runs at tt), and the enable run took 80 s.
+
+**layout/rules.py passed two wide lines facing each other.** The wide-metal check measured the
+space from every metal edge to the wide lines with KLayout's shielding on, and each wide line's
+own copy in the metal layer then shielded a second wide line behind it: two 2 um Metal2 lines
+0.22 um apart passed. Found while drawing the pass; the check now runs unshielded, with a test of
+facing wide lines on Metal1 and Metal2.
+
 ## Benches and measurement
 
 **Whole-circuit operating point at 0 C.** The first CI run with the extracted core lost five
