@@ -102,8 +102,8 @@ layout:
 
 # The netlists that the sign-off simulates (build/merged/CELL.spice): Magic's, from `signoff
 # extract`, with shorted dummies dropped and the parallel fingers that the schematics write with m
-# joined. As separate devices the pass's 200 fingers made every run with the pass 1.5 to 4 times
-# slower. Matched units (pair, mirror, DAC bits) stay apart, each with its own mismatch draw.
+# joined. As separate devices the pass's 200 fingers alone made runs 1.5 to 4 times slower.
+# Matched units (pair, mirror, DAC bits) stay apart, each with its own mismatch draw.
 MERGE_JOIN_pass := --all
 MERGE_JOIN_core := --join xdac_gref@xdac_gref --join vbp@xea_s --join xea_px@xea_px --join vbn@xea_ns
 

@@ -283,13 +283,26 @@ and the pair and cross-PMOS rows' pSD 0.30 um apart (row gap 1.0 um).
 
 **The drawn pass made every run slower.** Magic extracts each of the pass's 200 fingers, its 8
 dummies and the 32 bleed units as devices of their own. With them the loop bench took 3.5 times
-and the step bench 4.4 times as long at tt, and an enable run 102 s against 66 s. Identical
-parallel fingers are now joined into one device with m by layout/merge_parallel.py (same model,
-gate, bulk, drain and source nets and sizes; each net's junction area kept; dummies with all
-four terminals on one net dropped), and the sign-off simulates that netlist through the pass's
-`extracted` key, which signoff accepts only if it matches the schematic and holds at least half
-of Magic's capacitance (it holds all of it). Loop and step figures moved by less than 0.1 deg and
-0.1 mV (scratch runs at tt), and the enable run took 80 s.
+and the step bench 4.4 times as long at tt, and an enable run 102 s against 66 s. The sign-off
+now simulates Magic's netlists after layout/merge_parallel.py (`make extracted`): shorted
+dummies (all four terminals on one net) are dropped, and identical parallel fingers are joined
+into one device with m where the schematic itself writes one device with m (the pass and the
+bleed, the trim DAC's 130 reference units, the tail, the clamp diode and the soft-start sink).
+The matched units (pair, mirror, DAC bits) stay apart, each with its own mismatch draw. Each
+net's junction area and every wiring capacitor are kept, and signoff accepts such a netlist only
+if it matches the schematic and holds at least half of Magic's capacitance. The core went from
+299 to 127 MOS, and an enable run at tt took 51 s with every block extracted, with VOUT within
+0.002 mV of the unjoined netlists.
+
+**The schematic's pair gave 1.8 dB more loop gain than the drawing.** With every block extracted,
+supply rejection at ss_cold came out 1.8 dB below the schematic's (37.3 against 39.1 dB), over the
+plan's budget of 1 dB for the extraction. Runs without junction areas in the extracted core gave
+the same figure, so the wiring was not the cause: the schematic wrote the input pair as three
+5 um fingers a side and the mirror as one 2 um device, while the drawing has six 2.5 um units and
+two 1 um units a side, and the narrower units have less gain at ss_cold. ip/ea.spice now writes
+the units as drawn, and extraction then costs 0.1 dB or less of rejection and 2.7 to 4.8 deg of
+phase margin (loop and psrr benches, `signoff sim` beside the sign-off; n1 and n1d carry 46 and
+56 fF of wiring).
 
 **layout/rules.py passed two wide lines facing each other.** The wide-metal check measured the
 space from every metal edge to the wide lines with KLayout's shielding on, and each wide line's
