@@ -63,13 +63,10 @@ def table(values_csv):
     return "\n".join(out)
 
 
-SOURCE = {"model_agreement": "model against transistors (extracted core)",
+SOURCE = {"model_agreement": "model against transistors (every block extracted)",
           "logic_bench": "RTL and model, Icarus", "logic_reset": "RTL, Icarus",
           "flow_route": "stock flow", "flow_setup": "stock flow, slow and fast",
           "flow_hold": "stock flow, slow and fast"}
-
-
-BLOCK_BENCHES = ("bias", "latch", "vgood", "calsw")
 
 
 def characteristics(values_csv):
@@ -77,12 +74,14 @@ def characteristics(values_csv):
     and where the figure comes from."""
     rows = spec_rows()
     seen = {}
+    netlists = {}
     with open(values_csv, newline="") as f:
         for rec in csv.DictReader(f):
             where = rec["where"].split()
             if any(w.startswith("sample") for w in where):
                 continue
             seen.setdefault(rec["row"], {}).setdefault(where[0], []).append(float(rec["value"]))
+            netlists.setdefault(rec["row"], set()).add(rec["netlist"])
     out = ["| parameter | limit | min | typ (tt) | max | unit | from |",
            "|---|---|---|---|---|---|---|"]
     for r in rows:
@@ -97,9 +96,7 @@ def characteristics(values_csv):
         every = [v for vs in by_corner.values() for v in vs]
         tt = by_corner.get("tt", [])
         typ = "—" if not tt else (fmt(tt[0]) if min(tt) == max(tt) else f"{fmt(min(tt))} … {fmt(max(tt))}")
-        bench = r["figure"].split(".")[0]
-        src = SOURCE.get(r["name"], "transistors: block schematic" if bench in BLOCK_BENCHES
-                         else "transistors: extracted core, other blocks schematic")
+        src = SOURCE.get(r["name"], "transistors, " + ", ".join(sorted(netlists[r["name"]])))
         about = r.get("about", "").replace("|", "\\|")
         out.append(f"| {r['name']}: {about} | {' and '.join(lim)} | {fmt(min(every))} | "
                    f"{typ} | {fmt(max(every))} | {r.get('unit', '')} | {src} |")
