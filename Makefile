@@ -103,14 +103,17 @@ layout:
 # The netlists that the sign-off simulates (build/merged/CELL.spice): Magic's, from `signoff
 # extract`, with shorted dummies dropped and the parallel fingers that the schematics write with m
 # joined. As separate devices the pass's 200 fingers alone made runs 1.5 to 4 times slower.
-# Matched units (pair, mirror, DAC bits) stay apart, each with its own mismatch draw.
+# Matched units (pair, mirror, DAC bits) stay apart, each with its own mismatch draw. The two kit
+# standard cells of ip/sar_logic.spice are extracted from the kit's layout and simulated as Magic
+# gives them (build/extracted/CELL.spice).
+KIT_CELLS := sg13g2_buf_1 sg13g2_inv_1
 MERGE_JOIN_pass := --all
 MERGE_JOIN_core := --join xdac_gref@xdac_gref --join vbp@xea_s --join xea_px@xea_px --join vbn@xea_ns
 
 .PHONY: extracted
 extracted:
 	mkdir -p build/merged
-	signoff extract -D merged= $(SIGNOFF_CFG) $(LAYOUT_CELLS)
+	signoff extract -D merged= $(SIGNOFF_CFG) $(LAYOUT_CELLS) $(KIT_CELLS)
 	$(foreach cell,$(LAYOUT_CELLS),python3 layout/merge_parallel.py build/extracted/$(cell).spice \
 	  build/merged/$(cell).spice $(MERGE_JOIN_$(cell)) &&) true
 
