@@ -118,11 +118,14 @@ extracted:
 	  build/merged/$(cell).spice $(MERGE_JOIN_$(cell)) &&) true
 
 # Schematic against extracted (doc/extraction.md, generated) for the block and loop rows: the
-# benches on the schematics beside the last `signoff run signoff/soktrimldo.toml`
+# benches on the schematics beside the last `signoff run signoff/soktrimldo.toml`. signoff sim
+# exits 1 when a row is missed (calibration_point is, at ff_hot) and 2 when it cannot read the
+# configuration; a bench that did not run leaves its rows out of values.csv, which
+# tools/extraction_table.py refuses.
 .PHONY: extraction-table
 extraction-table:
 	signoff sim $(SIGNOFF_CFG) loop psrr step dc trim bias latch vgood --corner tt,ss_cold,ff_hot \
-	  --schematic --samples 0 -j 8 --out build/signoff/schematic
+	  --schematic --samples 0 -j 8 --out build/signoff/schematic || [ $$? -eq 1 ]
 	python3 tools/extraction_table.py build/signoff/soktrimldo/spec/values.csv \
 	  build/signoff/schematic/spec/values.csv doc/extraction.md
 

@@ -169,14 +169,21 @@ def test_garbled_loop_data_fails(tmp_path):
     assert "loop.png not written" in p.stderr and "loop_0.dat: unparsed line" in p.stderr
 
 
-def test_footnote_follows_the_simulated_core(tmp_path):
-    runs = []
-    for name, text in (("a", "* core, extracted by Magic\n.subckt core\n"),
-                       ("b", "* core, extracted by Magic\n"), ("c", ".subckt core VIN VSS\n")):
+def test_footnote_follows_the_simulated_netlists(tmp_path):
+    def folder(name, text):
         (tmp_path / name).mkdir()
         (tmp_path / name / "cells.spice").write_text(text)
-        runs.append(str(tmp_path / name))
-    assert plots.netlist_of(runs[:2]) == plots.NETLIST_EXTRACTED
-    assert plots.netlist_of(runs[2:]) == plots.NETLIST_SCHEMATIC
-    with pytest.raises(plots.MeasureError):
-        plots.netlist_of(runs)
+        return str(tmp_path / name)
+    ext = folder("a", "* core, extracted by the project\n\n.subckt core A B\n.ends\n"
+                      "* sg13g2_buf_1, extracted by Magic\n.subckt sg13g2_buf_1 X A VDD VSS\n.ends\n")
+    ext2 = folder("b", "* pass, extracted by the project\n* pass\n.subckt pass VIN ng\n.ends\n")
+    sch = folder("c", ".subckt core VIN VSS\n.ends\n")
+    mixed = folder("d", "* core, extracted by Magic\n.subckt core A\n.ends\n.subckt pass B\n.ends\n")
+    wrong = folder("e", "* pass, extracted by Magic\n.subckt core A\n.ends\n")
+    empty = folder("f", "* nothing\n")
+    assert plots.netlist_of([ext, ext2]) == plots.NETLIST_EXTRACTED
+    assert plots.netlist_of([sch]) == plots.NETLIST_SCHEMATIC
+    assert plots.netlist_of([wrong]) == plots.NETLIST_SCHEMATIC
+    for runs in ([ext, sch], [sch, ext], [mixed], [empty], [str(tmp_path / "none")]):
+        with pytest.raises(plots.MeasureError):
+            plots.netlist_of(runs)

@@ -1,7 +1,3 @@
-"""Results table for README.md, written between <!-- results --> and <!-- /results -->.
-
-Usage: python3 tools/results_table.py [VALUES_CSV] [--write README.md] [--datasheet doc/datasheet.md]
-"""
 import csv
 import json
 import os
@@ -23,6 +19,16 @@ def spec_rows():
         with open(path, "rb") as f:
             rows += tomllib.load(f).get("spec", [])
     return rows
+
+
+# signoff's name for a run's netlists (values.csv, column netlist) in the datasheet's words: both
+# configurations name the extracted netlists (extracted = ...), so "configured" means extracted here
+NETLIST_WORDS = {"configured": "extracted", "extracted": "extracted", "schematic": "schematic"}
+
+
+def pending_keys(path="signoff/pending"):
+    with open(path) as f:
+        return {line.split()[0] for line in f if line.strip() and not line.startswith("#")}
 
 
 def table(values_csv):
@@ -59,6 +65,8 @@ def table(values_csv):
         net = ", ".join(sorted(seen.get((r["name"], "netlist"), []))) or "not run"
         st = "stretch, gates nothing" if r.get("stretch") else {
             "pass": "met", "fail": "not met or not run"}.get(status.get(r["name"]), "not judged")
+        if st == "not met or not run" and f"soktrimldo:spec:{r['name']}" in pending_keys():
+            st = "not met, in signoff/pending"
         out.append(f"| {r['name']} | {limit.strip()} | " + " | ".join(cells) + f" | {net} | {st} |")
     return "\n".join(out)
 
@@ -96,7 +104,8 @@ def characteristics(values_csv):
         every = [v for vs in by_corner.values() for v in vs]
         tt = by_corner.get("tt", [])
         typ = "—" if not tt else (fmt(tt[0]) if min(tt) == max(tt) else f"{fmt(min(tt))} … {fmt(max(tt))}")
-        src = SOURCE.get(r["name"], "transistors, " + ", ".join(sorted(netlists[r["name"]])))
+        src = SOURCE.get(r["name"], "transistors, " + ", ".join(
+            sorted({NETLIST_WORDS[n] for n in netlists[r["name"]]})))
         about = r.get("about", "").replace("|", "\\|")
         out.append(f"| {r['name']}: {about} | {' and '.join(lim)} | {fmt(min(every))} | "
                    f"{typ} | {fmt(max(every))} | {r.get('unit', '')} | {src} |")
@@ -112,18 +121,27 @@ def replace_between(path, tag, text):
         f.write(doc)
 
 
+USAGE = "usage: python3 tools/results_table.py [VALUES_CSV] [--write README.md] [--datasheet PAGE_MD]"
+
+
 def main(argv):
-    args = [a for a in argv[1:] if not a.startswith("--")]
-    values = args[0] if args else VALUES
-    if "--datasheet" in argv:
-        path = argv[argv.index("--datasheet") + 1]
-        replace_between(path, "characteristics", characteristics(values))
-        return
-    text = table(values)
-    if "--write" in argv:
-        replace_between(argv[argv.index("--write") + 1], "results", text)
-    else:
-        print(text)
+    values, targets, args = VALUES, {}, argv[1:]
+    while args:
+        arg = args.pop(0)
+        if arg in ("--write", "--datasheet"):
+            if not args:
+                raise SystemExit(USAGE)
+            targets[arg] = args.pop(0)
+        elif arg.startswith("--") or values != VALUES:
+            raise SystemExit(USAGE)
+        else:
+            values = arg
+    if "--datasheet" in targets:
+        replace_between(targets["--datasheet"], "characteristics", characteristics(values))
+    if "--write" in targets:
+        replace_between(targets["--write"], "results", table(values))
+    if not targets:
+        print(table(values))
 
 
 if __name__ == "__main__":

@@ -330,6 +330,14 @@ expanded by ngspice; `wrdata loop_{$il}.dat` is.
 is, so the d_cosim library path "$ROOT/build/sar_cosim.so" in sar_logic.spice was not replaced.
 The logic is not listed as a cell; the whole-circuit decks .include it.
 
+**Kit cells extracted but not simulated.** With every analog block extracted, the whole-circuit
+rows still read "schematic": signoff noted that sg13g2_buf_1 and sg13g2_inv_1, the kit cells of
+ip/sar_logic.spice, came from the kit's SPICE library. Listing both with the kit's layout made the
+rows read "configured", but the deck's log said "redefinition of .subckt sg13g2_buf_1, ignored":
+the library, included first through [spice], still won, so the label was not true. The library
+is no longer included; the two cells come only from Magic's extraction of the kit's GDS
+(`make extracted`), and the log of an enable run at tt has no redefinition.
+
 **Control-language comparisons.** In an ngspice .control block `<` and `>` are redirections:
 `let k = a > b` wrote a file and left k empty. The hold bench writes `gt`. `option temp=…`
 must come after `reset`, which restores the netlist's temperature.
