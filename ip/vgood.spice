@@ -1,19 +1,9 @@
 * vgood: VIN-good comparator, powered only while en is high (the logic's cal)
-*
-* A VIN tap of rhigh units is compared with VREF (0.5 V, gates only):
-*   rising trip   VIN = VREF*(Rt + Rb1)/Rb1             = 0.5*22/10       = 1.100 V
-*   falling trip  VIN = VREF*(Rt + Rb1 + Rb2)/(Rb1+Rb2) ~ 0.5*22.4/10.4   ~ 1.077 V
-* Rt and Rb1 are 12 and 10 identical units, so the rising trip is a ratio of like resistors and
-* holds at every corner; the comparator's offset (sigma ~2 mV at its input, x2.2 at VIN) and the
-* hysteresis piece Rb2 are the rest. Rb2 is shorted by Mh while VIN is not good (o2 high).
-* Comparator: NMOS pair (inputs at 0.5 V) with a PMOS mirror load, tail from vbn; a PMOS
-* common-source second stage with a vbn sink; an inverter gives vok (high = VIN good).
-* en low: divider, tail and sink opened (zero current), o2 pulled to VIN, so vok is low.
-* Current at tt, 1.2 V: divider ~125 nA + tail ~30 nA + second stage ~15 nA.
 .subckt vgood VIN VSS VREF en vbn vok
 
 * DIVIDER
-* 22 rhigh units of ~0.44 Mohm (tt) and the hysteresis piece
+* Rising trip VREF*(Rt + Rb1)/Rb1 = 0.5*22/10 = 1.100 V, a ratio of like units at every corner;
+* falling trip VREF*(Rt + Rb1 + Rb2)/(Rb1 + Rb2) ~ 1.077 V. Units of ~0.44 Mohm at tt.
 XRt1  VIN  t1  VSS rhigh w=0.5u l=13u b=9            ; Rt = 12 units
 XRt2  t1   t2  VSS rhigh w=0.5u l=13u b=9
 XRt3  t2   t3  VSS rhigh w=0.5u l=13u b=9

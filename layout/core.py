@@ -282,11 +282,13 @@ def divider():
 # ERROR AMPLIFIER
 
 # name, model, w, l, ng, m, drain, gate, source, bulk: as in ip/ea.spice. A resistor has no gate,
-# and its ng is the number of straight segments it is drawn in (LVS merges them in series).
+# and its ng is the number of straight segments it is drawn in (LVS merges them in series). A
+# device of the matched rows (EA_ROWS) is given by its whole width, which the rows split into
+# equal units (six 2.5 um pair units and two 1 um mirror units a side, as ip/ea.spice writes them).
 EA_DEVICES = [
     ("Mt",   "pmos", 2.0,  2.0,  1, 4,  "s",   "vbp",  "VIN", "VIN"),
-    ("Mp1",  "pmos", 15.0, 1.0,  3, 1,  "n1d", "inp",  "s",   "s"),
-    ("Mp2",  "pmos", 15.0, 1.0,  3, 1,  "n1",  "inn",  "s",   "s"),
+    ("Mp1",  "pmos", 15.0, 1.0,  1, 1,  "n1d", "inp",  "s",   "s"),
+    ("Mp2",  "pmos", 15.0, 1.0,  1, 1,  "n1",  "inn",  "s",   "s"),
     ("Mn1",  "nmos", 2.0,  10.0, 1, 1,  "n1d", "n1d",  "VSS", "VSS"),
     ("Mn2",  "nmos", 2.0,  10.0, 1, 1,  "n1",  "n1d",  "VSS", "VSS"),
     ("Mir",  "pmos", 0.4,  5.0,  1, 1,  "vb",  "vbp",  "VIN", "VIN"),

@@ -93,14 +93,19 @@ def gate_contact(block, gate, top=True, lift=0.32):
     return x, y
 
 
-def ntap(block, x1, y1, x2, y2):
-    """N-well tie of Activ, a row of contacts and Metal1; no nBuLay, which would make a pnp of nearby P+."""
+def ntap(block, x1, y1, x2, y2, along="x"):
+    """N-well tie of Activ, a row of contacts along x (or a column along y) and Metal1; no nBuLay,
+    which would make a pnp of nearby P+."""
     block.box("Activ", x1, y1, x2, y2)
     block.box("Metal1", x1 + 0.02, y1 + 0.02, x2 - 0.02, y2 - 0.02)
-    count = int((x2 - x1 - 0.3) / 0.36) + 1
-    start = (x1 + x2) / 2 - (count - 1) * 0.18
+    low, high = (x1, x2) if along == "x" else (y1, y2)
+    count = int((high - low - 0.3) / 0.36) + 1
+    start = (low + high) / 2 - (count - 1) * 0.18
     for i in range(count):
-        cx, cy = start + 0.36 * i, (y1 + y2) / 2
+        if along == "x":
+            cx, cy = start + 0.36 * i, (y1 + y2) / 2
+        else:
+            cx, cy = (x1 + x2) / 2, start + 0.36 * i
         block.box("Cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
 
 

@@ -42,17 +42,6 @@ def cuts(block, name, x, y, columns, rows, pitch=0.48):
             block.box(name, cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
 
 
-def vertical_ntap(block, x1, y1, x2, y2):
-    """N-well tie running along y, with a column of contacts."""
-    block.box("Activ", x1, y1, x2, y2)
-    block.box("Metal1", x1 + 0.02, y1 + 0.02, x2 - 0.02, y2 - 0.02)
-    count = int((y2 - y1 - 0.3) / 0.36) + 1
-    start = (y1 + y2) / 2 - (count - 1) * 0.18
-    for i in range(count):
-        cx, cy = (x1 + x2) / 2, start + 0.36 * i
-        block.box("Cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
-
-
 def gate_bar(block, x1, x2, y1, y2, gates):
     """Poly across the fingers' ends with a contact on each finger, under a Metal1 bar."""
     cy = (y1 + y2) / 2
@@ -125,7 +114,7 @@ def pass_array(block):
     block.box("NWell", -3.0, -1.2, WIDTH + 3.0, top + 1.2)
     block.box("pSD", -0.18, -0.75, WIDTH + 0.18, top + 0.75)
     for x in (-2.4, WIDTH + 1.8):
-        vertical_ntap(block, x, -0.5, x + 0.6, top + 0.5)
+        ntap(block, x, -0.5, x + 0.6, top + 0.5, along="y")
         block.box("Metal1", x + 0.02, top, x + 0.58, top + 1.6)
         block.via(x + 0.3, top + 1.4, "Metal1", "Metal4")
 
