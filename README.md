@@ -43,7 +43,7 @@ with VREF, so the search balances the point at which the closed loop regulates.
 ## Results
 
 Every figure below comes from one run of `signoff run signoff/soktrimldo.toml`, the one that CI
-(`.ci/run` on a clean clone with an empty HOME) made of commit ab0bff9; the commits after it
+(`.ci/run` on a clean clone with an empty HOME) made of commit 35b1ab9; the commits after it
 change documents, plots and the tools that write them only. Every row simulates the extracted
 netlists: each analog block as Magic extracts it from its drawing, with shorted dummies dropped
 and the parallel fingers that the schematic writes with m joined (`make extracted`), and the
@@ -135,14 +135,14 @@ While designing, one bench at one corner:
 
 ## Run times
 
-The same CI run on this machine (8 cores): `make run` 87 s, `make test` 928 s, the whole
-`.ci/run` 16 minutes 55 seconds of wall time and 105 CPU-minutes of its children, so a 2-core
+The same CI run on this machine (8 cores): `make run` 82 s, `make test` 867 s, the whole
+`.ci/run` 15 minutes 49 seconds of wall time and 98 CPU-minutes of its children, so a 2-core
 machine needs about an hour (not run). The whole-circuit runs (enable 33 times with the VIN
 values and mismatch samples, hold 15 times with three transients each, power_up 3 times, and the
 model bench's three) take most of it. The design notes ("CI time") say how the clock input and a node
 shunt took them from about 400 to 155 CPU-minutes, and "The drawn pass made every run slower" how
 joining the extracted blocks' parallel fingers kept the extracted runs fast. The run before this
-one, of commit 2286dfb, gave the same values.csv in 16 minutes 47 seconds, so the wall time
+one, of commit ab0bff9, gave the same values.csv in 16 minutes 55 seconds, so the wall time
 varies a little from run to run.
 
 ## Files
