@@ -88,7 +88,7 @@ clean:
 # DRAWN BLOCKS
 # Each cell from its own klayout.db script (layout/CELL.py) into build/gds/CELL.gds, and the
 # pictures for the docs. Always redrawn: a planted layout fault patches a script in a copy.
-LAYOUT_CELLS := core cout calsw vgood bias pass latch
+LAYOUT_CELLS := core cout calsw vgood bias por pass latch
 
 .PHONY: layout
 layout:
@@ -96,7 +96,7 @@ layout:
 	for cell in $(LAYOUT_CELLS); do \
 	  KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/$$cell.py || exit 1; \
 	done
-	python3 layout/overview.py build/gds/overview.gds $(addprefix build/gds/,$(addsuffix .gds,cout core vgood bias pass calsw latch))
+	python3 layout/overview.py build/gds/overview.gds $(addprefix build/gds/,$(addsuffix .gds,cout core vgood bias por pass calsw latch))
 	python3 layout/render.py build/gds/overview.gds doc/layout.png 1000
 	python3 layout/render.py build/gds/core.gds doc/core_layout.png
 
@@ -134,6 +134,19 @@ extraction-table:
 .PHONY: flow
 flow:
 	bash flow/run.sh
+
+# The logic's gate-level netlist on the kit's cells (ip/sar_gl.spice, generated and committed), from
+# the flow's 6_final.v, for the logic_iq bench. Run after `make flow` whenever rtl/sar.sv changes.
+.PHONY: gl
+gl:
+	python3 tools/gl_spice.py build/flow/results/ihp-sg13g2/sar/base/6_final.v ip/sar_gl.spice
+
+# The logic's own supply current in RUN, on the kit's standard-cell transistors (about 20
+# CPU-minutes a corner, so not in CI): recorded in doc/logic-iq.md
+.PHONY: logic-iq
+logic-iq:
+	signoff sim benches/logic_iq.toml logic_iq --corner tt,ss_cold,ff_hot --samples 0 -j 3 \
+	  --out build/logic_iq | tee build/logic_iq.log
 
 # Records too long for CI, from the real-number model with the tt parameters of the last sign-off
 # run: the search across the trim range and VOUT at every code (doc/model-records.md, generated)

@@ -19,7 +19,10 @@ Eg pg 0 xdut.xldo.ng 0 1
 Es ps 0 vin 0 1
 Ed pd 0 vout 0 1
 XMprobe pd pg ps ps sg13_lv_pmos w=5u l=0.13u
-.option method=gear reltol=1e-4
+* A 1 Tohm shunt on every node, as in the whole-circuit decks: without it the operating point at
+* ss_cold failed gmin and source stepping and settled 14 mV high at no load, away from the level
+* that the transient benches reach
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 op
 echo "vout_0 $&v(vout)" > dc.txt

@@ -16,14 +16,14 @@ Rbyp vby byp 1k
 * The last window opens 27 us after the 2 mA release: at no load the pass is cut only slowly
 * (design notes, R13), and at ss_cold VOUT was still 10.7 mV high 17 us after it
 Iload vout 0 pwl(0 0 121u 0 122u 2m 154u 2m 155u 0)
-Xdut vin 0 vout vref clk en byp rdy soktrimldo
+Xdut vin 0 vout vref clk en byp rdy bo soktrimldo
 .include $ROOT/ip/sar_logic.spice
 .include $ROOT/ip/core.spice
 .include $ROOT/ip/ldo.spice
 .include $ROOT/ip/soktrimldo.spice
 * A 1 Tohm shunt on every node (at most 1.3 pA) keeps the matrix regular where a block that is
-* off leaves nodes on leakage alone (the VIN-good divider in RUN): without it, runs stopped with
-* "timestep too small" there, and the others took about twice as long
+* off leaves nodes on leakage alone (the VIN-good divider, off in RUN when this was found):
+* without it, runs stopped with "timestep too small" there, and the others took about twice as long
 .option rshunt=1e12
 .control
 set wr_singlescale

@@ -22,21 +22,14 @@ Vf3 f3 0 {fc3*vdd}
 Vf2 f2 0 {fc2*vdd}
 Vf1 f1 0 {fc1*vdd}
 Vf0 f0 0 {fc0*vdd}
-Xdut vin 0 vout vref clk en 0 rdy fen f5 f4 f3 f2 f1 f0 hold_top
-* the product top (ip/soktrimldo.spice) with the logic's force inputs brought out: bench only
-.subckt hold_top VIN VSS VOUT VREF CLK EN BYP RDY fen f5 f4 f3 f2 f1 f0
-Xana VIN VSS VOUT VREF EN inn inn cal calb ssb lat_en lat_clk
-+ t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 bok vok dec decb ldo
-Xlog VIN VSS CLK EN BYP bok vok dec fen f5 f4 f3 f2 f1 f0
-+ t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 cal calb ss ssb lat_en lat_clk RDY
-+ c5 c4 c3 c2 c1 c0 sar_logic
-.ends hold_top
+Xdut vin 0 vout vref clk en 0 rdy bo 0 fen f5 f4 f3 f2 f1 f0 bench_top
+.include $ROOT/benches/bench_top.spice
 .include $ROOT/ip/sar_logic.spice
 .include $ROOT/ip/core.spice
 .include $ROOT/ip/ldo.spice
 * A 1 Tohm shunt on every node (at most 1.3 pA) keeps the matrix regular where a block that is
-* off leaves nodes on leakage alone (the VIN-good divider in RUN): without it, runs stopped with
-* "timestep too small" there, and the others took about twice as long
+* off leaves nodes on leakage alone (the VIN-good divider, off in RUN when this was found):
+* without it, runs stopped with "timestep too small" there, and the others took about twice as long
 .option rshunt=1e12
 .control
 set wr_singlescale

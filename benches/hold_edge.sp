@@ -28,9 +28,10 @@ Vtb0 tb0 0 {vdd}
 .subckt ldo_offset VIN VSS VOUT VREF EN cal calb lat_en t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0
 Vos inp VREF {os}
 Xbias  VIN VSS EN vbp vbn bok bias
-Xvg    VIN VSS VREF cal vbn vok vgood
+Xvg    VIN VSS VREF EN vbn vok vgood
+Xpor   VIN VSS pok por
 Xcore  VIN VSS VOUT inp inn fb ng n1 n1d nd vbp vbn VIN cal calb t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 core
-Xsw    VIN VSS fb VREF inn cal calb ng EN calsw
+Xsw    VIN VSS fb VREF inn cal calb calb ng EN calsw
 Xlat   VIN VSS nd VREF VSS lat_en dec decb latch
 Xpass  VIN ng VOUT VSS vbn pass
 Xcout  VOUT VSS cout

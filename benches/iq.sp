@@ -17,11 +17,13 @@ Vcore  VIN vin_core  0
 Vsw    VIN vin_sw    0
 Vlat   VIN vin_lat   0
 Vpass  VIN vin_pass  0
+Vpor   VIN vin_por   0
 Xbias  vin_bias VSS EN vbp vbn bok bias
-Xvg    vin_vg   VSS VREF VSS vbn vok vgood
+Xvg    vin_vg   VSS VREF EN vbn vok vgood
+Xpor   vin_por  VSS pok por
 Xcore  vin_core VSS VOUT VREF inn fb ng n1 n1d nd vbp vbn VIN VSS VIN
 + VIN VSS VSS VSS VSS VSS VSS VIN VIN VIN VIN VIN core
-Xsw    vin_sw   VSS fb VREF inn VSS VIN ng EN calsw
+Xsw    vin_sw   VSS fb VREF inn VSS VIN VIN ng EN calsw
 Xlat   vin_lat  VSS nd VREF VSS VSS dec decb latch
 Xpass  vin_pass ng VOUT VSS vbn pass
 Xcout  VOUT VSS cout
@@ -37,6 +39,7 @@ let i_core = i(v.xdut.vcore) * 1e6
 let i_calsw = i(v.xdut.vsw) * 1e6
 let i_latch = i(v.xdut.vlat) * 1e6
 let i_pass = i(v.xdut.vpass) * 1e6
+let i_por = i(v.xdut.vpor) * 1e6
 let i_all = -i(vsup) * 1e6
 echo "i_bias_ua = $&i_bias"
 echo "i_vgood_ua = $&i_vgood"
@@ -44,6 +47,7 @@ echo "i_core_ua = $&i_core"
 echo "i_calsw_ua = $&i_calsw"
 echo "i_latch_ua = $&i_latch"
 echo "i_pass_ua = $&i_pass"
+echo "i_por_ua = $&i_por"
 echo "i_total_ua = $&i_all"
 .endc
 .end

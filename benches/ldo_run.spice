@@ -5,7 +5,7 @@
 .include $ROOT/ip/core.spice
 .include $ROOT/ip/ldo.spice
 .subckt ldo_run VIN VSS VOUT VREF EN inn_sw inn
-* cal=0 calb=1 ssb=1 lat_en=0 lat_clk=0; t = 100000, tb = 011111
-Xldo VIN VSS VOUT VREF EN inn_sw inn VSS VIN VIN VSS VSS
-+ VIN VSS VSS VSS VSS VSS VSS VIN VIN VIN VIN VIN bok vok dec decb ldo
+* cal=0 calb=1 pub=1 ssb=1 lat_en=0 lat_clk=0; t = 100000, tb = 011111
+Xldo VIN VSS VOUT VREF EN inn_sw inn VSS VIN VIN VIN VSS VSS
++ VIN VSS VSS VSS VSS VSS VSS VIN VIN VIN VIN VIN bok vok pok dec decb ldo
 .ends ldo_run

@@ -12,7 +12,10 @@ Xdut vin 0 vout vref en inn_sw inn ldo_run
 Vinj inn inn_sw dc 0 ac 1
 Iload vout 0 0
 .include $ROOT/benches/ldo_run.spice
-.option method=gear reltol=1e-4
+* A 1 Tohm shunt on every node, as in the whole-circuit decks: without it the operating point at
+* ss_cold failed gmin and source stepping and settled 14 mV high at no load, away from the level
+* that the transient benches reach
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames

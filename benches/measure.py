@@ -457,11 +457,139 @@ def bench_hold(out):
         out("applied", want)
 
 
+# BROWN-OUT
+VIN_GOOD = 1.15       # V: the lowest VIN of the range; a dip has ended once VIN is back above it
+TRIP_TOP = 1.12       # V: top of the falling trip's window; detection is timed from this crossing
+
+
+def logic_high(y, vin):
+    """A logic output of a cell on VIN is high above half of VIN; below 0.5 V of VIN the cells
+    drive nothing defined, so such samples read low."""
+    return (y > 0.5 * vin) & (vin > 0.5)
+
+
+def first_high(t, y, vin, t0, t1):
+    """First time in [t0, t1] at which the output y is high, or None."""
+    sel = np.nonzero((t >= t0) & (t <= t1))[0]
+    if sel.size == 0:
+        raise MeasureError(f"window {t0:g}..{t1:g} s holds no sample")
+    hi = logic_high(y[sel], vin[sel])
+    return float(t[sel][np.argmax(hi)]) if hi.any() else None
+
+
+def count_edges(t, y, vin, t0, t1, rising):
+    """Rising (or falling) edges of a logic output in [t0, t1]."""
+    sel = (t >= t0) & (t <= t1)
+    if sel.sum() < 2:
+        raise MeasureError(f"window {t0:g}..{t1:g} s holds too few samples")
+    hi = logic_high(y[sel], vin[sel]).astype(int)
+    steps = np.diff(hi)
+    return int(np.sum(steps == (1 if rising else -1)))
+
+
+def dip_recovery(t, v, vin, rdy, t_ret, t_end):
+    """Time from VIN's return above 1.15 V until RDY is high and VOUT is inside the band for good,
+    and the time at which RDY rose."""
+    if value_at(t, rdy, t_ret) > 0.5 * value_at(t, vin, t_ret):
+        raise MeasureError(f"RDY is high when VIN returns at {t_ret:g} s: the dip was not flagged")
+    t_rdy = ready_time(t, rdy, vin, t_ret, t_end)
+    t_set = settle_time(t, v, t_ret, VOUT_NOM - BAND, VOUT_NOM + BAND, t_end)
+    return max(t_rdy - t_ret, t_set), t_rdy
+
+
+def bench_brownout(out):
+    """VIN steps inside the range (no flag may rise), then dips a (1.06 V, 10 us), b (0.5 V, 2 us)
+    and c (0 V, 2 us, with the scrambled start) at 0.1 V/us, CLK running. For each dip: BO from VIN
+    crossing 1.12 V, recovery from VIN back above 1.15 V, and for dip a the lowest VOUT until RDY."""
+    check_logic_loaded()
+    p = "brownout.dat"
+    tt = load_params("brownout_times.txt")
+    tab = load_file(p)
+    t = column(tab, "time", p)
+    v = column(tab, "v(vout)", p)
+    vin = column(tab, "v(vin)", p)
+    rdy = column(tab, "v(rdy)", p)
+    bo = column(tab, "v(bo)", p)
+    vdd, slope = tt["vdd"], tt["slope"]
+
+    s0, s1 = tt["steps0"], tt["steps1"]
+    if value_at(t, rdy, s0) < 0.5 * value_at(t, vin, s0):
+        raise MeasureError(f"RDY is not high at {s0:g} s: the first calibration has not ended")
+    code0 = code_at(tab, t, s0, p)
+    out("code", code0)
+    trips = (count_edges(t, bo, vin, s0, s1, rising=True)
+             + count_edges(t, rdy, vin, s0, s1, rising=False)
+             + int(value_at(t, bo, s0) > 0.5 * value_at(t, vin, s0))
+             + int(code_at(tab, t, s1, p) != code0))
+    out("false_trips", trips)
+
+    for k in "abc":
+        fall, low, up, end = tt[f"{k}_fall"], tt[f"{k}_low"], tt[f"{k}_up"], tt[f"{k}_end"]
+        t_trip = fall + (vdd - TRIP_TOP) / slope
+        t_ret = up + (VIN_GOOD - low) / slope
+        if value_at(t, bo, fall) > 0.5 * value_at(t, vin, fall):
+            raise MeasureError(f"dip {k}: BO is high before VIN falls")
+        t_bo = first_high(t, bo, vin, fall, t_ret)
+        if t_bo is None:
+            raise MeasureError(f"dip {k}: BO did not rise")
+        out("detect_us", 1e6 * (t_bo - t_trip))
+        recovery, t_rdy = dip_recovery(t, v, vin, rdy, t_ret, end)
+        out("recovery_us", 1e6 * recovery)
+        if value_at(t, bo, end) > 0.5 * value_at(t, vin, end):
+            raise MeasureError(f"dip {k}: BO is still high at {end:g} s")
+        if k == "a":
+            sel = (t >= t_ret) & (t <= t_rdy)
+            out("vout_min_v", float(v[sel].min()) if sel.any() else value_at(t, v, t_ret))
+        out("code", code_at(tab, t, end, p))
+
+
+DIP_LOW_STATE_V = 1.08  # V: VIN at which the detector's falling trip is expected (nominal)
+
+
+def bench_dips(out):
+    """dips_1.dat: undisturbed start; dips_2.dat: VIN at 0.8 V over the first strobe; dips_3.dat:
+    the same dip in RELEASE. Each disturbed start must end on the undisturbed code within one LSB,
+    RDY high and VOUT inside the band within 100 us of VIN's return above 1.15 V."""
+    check_logic_loaded()
+    tt = load_params("dips_times.txt")
+    slope, low = tt["slope"], tt["low"]
+    p = "dips_1.dat"
+    tab = load_file(p)
+    t = column(tab, "time", p)
+    t_read = float(t[-1])
+    if value_at(t, column(tab, "v(rdy)", p), t_read) < 0.5 * value_at(t, column(tab, "v(vin)", p), t_read):
+        raise MeasureError(f"{p}: RDY is not high at the end of the undisturbed start")
+    code_ref = code_at(tab, t, t_read, p)
+    out("code", code_ref)
+    for k, name in ((2, "strobe"), (3, "release")):
+        p = f"dips_{k}.dat"
+        tab = load_file(p)
+        t = column(tab, "time", p)
+        v = column(tab, "v(vout)", p)
+        vin = column(tab, "v(vin)", p)
+        rdy = column(tab, "v(rdy)", p)
+        fall, up, end = tt[f"{name}_fall"], tt[f"{name}_up"], tt[f"{name}_end"]
+        if end > t[-1] + 1e-9:
+            raise MeasureError(f"{p}: ends at {t[-1]:g} s, before {end:g} s")
+        if value_at(t, rdy, fall) > 0.5 * value_at(t, vin, fall):
+            raise MeasureError(f"{p}: RDY is high when VIN falls: the dip is not in the calibration")
+        if name == "release":
+            t_state = fall + (tt["vdd"] - DIP_LOW_STATE_V) / slope
+            if value_at(t, column(tab, "v(xdut.ss)", p), t_state) < 0.5 * value_at(t, vin, t_state):
+                raise MeasureError(f"{p}: the dip at {fall:g} s is not in RELEASE")
+        elif code_at(tab, t, fall, p) != 32:
+            raise MeasureError(f"{p}: the dip at {fall:g} s is not at the first strobe (code not 32)")
+        t_ret = up + (VIN_GOOD - low) / slope
+        recovery, _ = dip_recovery(t, v, vin, rdy, t_ret, end)
+        out("recovery_us", 1e6 * recovery)
+        out("code_error", code_at(tab, t, end, p) - code_ref)
+
+
 load_file = load
 
 BENCHES = {"enable": bench_enable, "power_up": bench_power_up, "loop": bench_loop, "psrr": bench_psrr, "dc": bench_dc, "step": bench_step,
            "trim": bench_trim, "hold": bench_hold, "line": bench_line,
-           "hold_edge": bench_hold_edge}
+           "hold_edge": bench_hold_edge, "brownout": bench_brownout, "dips": bench_dips}
 
 
 def main(argv):

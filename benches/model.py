@@ -57,8 +57,8 @@ Vref vr 0 0.5
 Rref vr vref 10k
 Ven ven 0 {en}
 Ren ven en 1k
-Xdut vin 0 vout vref en inn_sw inn cal calb ssb lat_en 0
-+ t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 bok vok dec decb ldo
+Xdut vin 0 vout vref en inn_sw inn cal calb calb ssb lat_en 0
++ t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 bok vok pok dec decb ldo
 Vinj inn inn_sw dc 0 ac 1
 Iload vout 0 0
 Vcal cal 0 {cal}
@@ -115,6 +115,21 @@ def blocks_deck(env, vdd):
     return "\n".join(deck + c) + "\n"
 
 
+def por_deck(env):
+    """The power-on reset alone, with the kit buffer that reads it, in a DC sweep of VIN upwards."""
+    deck = ["model por: the power-on reset's trip",
+            f".include {env['SIGNOFF_HEADER']}",
+            f".include {env['SIGNOFF_NETLIST']}",
+            "Vsup vsup 0 0",
+            "Rsup vsup vin 0.1",
+            "Xpor vin 0 pok por",
+            "Xbuf pok_i pok vin 0 sg13g2_buf_1",
+            ".control", "set wr_singlescale", "set wr_vecnames",
+            "dc vsup 0.3 1.2 1m", "wrdata model_por_up.dat v(pok) v(vin)",
+            ".endc", ".end"]
+    return "\n".join(deck) + "\n"
+
+
 def release_deck(env, vdd):
     """EN rises with VIN steady (the bias's start), then the loop is released at code 32 with the
     soft-start limit held for RELEASE's 24 clocks."""
@@ -148,7 +163,7 @@ def whole_deck(env, logic):
             "Vclk vck 0 pulse(0 {vdd} 0.5u 10n 10n 490n 1u 80)",
             "Rclk vck clk 1k",
             f"Iload vout 0 pwl(0 0 {T_LOAD} 0 {T_LOAD + 1e-6} {LOAD_A})",
-            "Xdut vin 0 vout vref clk en 0 rdy soktrimldo",
+            "Xdut vin 0 vout vref clk en 0 rdy bo soktrimldo",
             "* a 1 Tohm shunt on every node, as in the whole-circuit benches",
             ".option rshunt=1e12",
             ".control", "set xtrtol=1", "set wr_singlescale", "set wr_vecnames",
@@ -225,6 +240,8 @@ def parameters(run_dir, vdd, temp):
     vin_down = column(down, "v-sweep")
     p["vok_rise_v"] = trip(vin_up, column(up, "v(vok)"))
     p["vok_fall_v"] = trip(vin_down, column(down, "v(vok)"))
+    por = load_sweep(os.path.join(run_dir, "model_por_up.dat"))
+    p["por_trip_v"] = trip(column(por, "v(vin)"), column(por, "v(pok)"))
 
     rel = load(os.path.join(run_dir, "model_release.dat"))
     t = column(rel, "time")
@@ -307,6 +324,7 @@ def main():
 
     ngspice(run_dir, "blocks", blocks_deck(env, vdd))
     ngspice(run_dir, "release", release_deck(env, vdd))
+    ngspice(run_dir, "por", por_deck(env))
     p = parameters(run_dir, vdd, temp)
     params = os.path.join(run_dir, "model_params.txt")
     write_params(params, p)

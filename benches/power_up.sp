@@ -12,14 +12,14 @@ Ven ven 0 pwl(0 0 {t0} 0 {t0+tramp} {vdd} 100u {vdd} 100.1u 0 102u 0 102.1u {vdd
 Ren ven en 1k
 Vclk vck 0 pulse(0 {vdd} 0.5u 10n 10n 490n 1u)
 Rclk vck clk 1k
-Xdut vin 0 vout vref clk en 0 rdy soktrimldo
+Xdut vin 0 vout vref clk en 0 rdy bo soktrimldo
 .include $ROOT/ip/sar_logic.spice
 .include $ROOT/ip/core.spice
 .include $ROOT/ip/ldo.spice
 .include $ROOT/ip/soktrimldo.spice
 * A 1 Tohm shunt on every node (at most 1.3 pA) keeps the matrix regular where a block that is
-* off leaves nodes on leakage alone (the VIN-good divider in RUN): without it, runs stopped with
-* "timestep too small" there, and the others took about twice as long
+* off leaves nodes on leakage alone (the VIN-good divider, off in RUN when this was found):
+* without it, runs stopped with "timestep too small" there, and the others took about twice as long
 .option rshunt=1e12
 .control
 set wr_singlescale

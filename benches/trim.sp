@@ -5,8 +5,8 @@ Vref vr 0 0.5
 Rref vr vref 10k
 Ven ven 0 {vdd}
 Ren ven en 1k
-Xdut vin 0 vout vref en inn inn cal calb vin lat_en 0
-+ t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 bok vok dec decb ldo
+Xdut vin 0 vout vref en inn inn cal calb calb vin lat_en 0
++ t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 bok vok pok dec decb ldo
 Vcal cal 0 0
 Vcalb calb 0 {vdd}
 Vlen lat_en 0 0

@@ -201,6 +201,13 @@ def logic_area(path):
     return area
 
 
+# GATE-LEVEL NETLIST
+# ip/sar_gl.spice is generated from the flow's 6_final.v and committed; a stale copy would give the
+# logic_iq bench a netlist of older RTL.
+def netlist_stale(committed, rebuilt):
+    return int(read(committed) != read(rebuilt))
+
+
 # COMMAND LINE
 def main(argv):
     parser = argparse.ArgumentParser(prog="report.py")
@@ -212,6 +219,9 @@ def main(argv):
     slack.add_argument("reports", nargs="+")
     area = commands.add_parser("area")
     area.add_argument("log")
+    netlist = commands.add_parser("netlist")
+    netlist.add_argument("committed")
+    netlist.add_argument("rebuilt")
     args = parser.parse_args(argv)
 
     try:
@@ -222,6 +232,8 @@ def main(argv):
             for path in args.reports:
                 corner, setup, hold = timing(path)
                 lines += [f"corner {corner}", f"setup_slack_ns = {setup:.4f}", f"hold_slack_ns = {hold:.4f}"]
+        elif args.command == "netlist":
+            lines = [f"gl_netlist_stale = {netlist_stale(args.committed, args.rebuilt)}"]
         else:
             lines = [f"area_um2 = {logic_area(args.log):.2f}"]
     except (ReportError, OSError, UnicodeDecodeError) as error:

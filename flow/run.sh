@@ -53,6 +53,10 @@ figures+=$'\n'$(python3 flow/report.py timing "$work/timing_slow.rpt" "$work/tim
 # AREA
 figures+=$'\n'$(python3 flow/report.py area "$logs/6_report.log")
 
+# GATE-LEVEL NETLIST
+python3 tools/gl_spice.py "$results/6_final.v" "$work/sar_gl.spice" || fail "tools/gl_spice.py failed"
+figures+=$'\n'$(python3 flow/report.py netlist ip/sar_gl.spice "$work/sar_gl.spice")
+
 # LOGS FOR SIGNOFF
 if [[ -n ${SIGNOFF_DIR:-} ]]; then
   cp "$work/flow.log" "$work/timing_slow.rpt" "$work/timing_fast.rpt" "$reports/5_route_drc.rpt" "$SIGNOFF_DIR/"

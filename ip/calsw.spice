@@ -1,5 +1,5 @@
 * calsw: calibration switches, inn between fb and VREF and the pass gate held at VIN
-.subckt calsw VIN VSS fb vref inn cal calb ng en
+.subckt calsw VIN VSS fb vref inn cal calb pub ng en
 
 * INN SELECTION
 * Transmission gates, both 0.5 V signals. NMOS carries the on-state
@@ -14,7 +14,8 @@ XPf inn cal  fb   VIN sg13_lv_pmos w=1u   l=0.13u
 
 * NG PULL-UP, CALIBRATION
 * T-switch: two series PMOS on one gate, the middle node pulled to VSS while off, so the device on
-* ng sees only junction leakage. On while calb = 0. 20 um / 0.13 um in series with 20 um / 0.5 um:
+* ng sees only junction leakage. On while pub = 0: in a first calibration only. A re-arm after a
+* brown-out searches with this switch off, so the pass gate keeps its level and VOUT stays up. 20 um / 0.13 um in series with 20 um / 0.5 um:
 * about 600 ohm at ss_cold (hand estimate). In calibration the second stage's sink is parted from
 * ng (ea's gate on nd), so this branch holds ng against the class-AB pull-up and leakage only; the
 * calsw bench checks its drop against a 50 uA sink.
@@ -24,11 +25,11 @@ XPf inn cal  fb   VIN sg13_lv_pmos w=1u   l=0.13u
 * light load (load regulation 5.2 mV there; doc/design-notes.md).
 * Four fingers each keep the drain on ng short (its junction and overlap add about 20 fF
 * to a pass gate of picofarads).
-XPc1 mc calb VIN VIN sg13_lv_pmos w=20u l=0.13u ng=4
-XPc2 ng calb mc  VIN sg13_lv_pmos w=20u l=0.5u ng=4
+XPc1 mc pub VIN VIN sg13_lv_pmos w=20u l=0.13u ng=4
+XPc2 ng pub mc  VIN sg13_lv_pmos w=20u l=0.5u ng=4
 * weak, long: holds mc at VSS against the upper PMOS's leakage (tens of nA at ff_hot)
-* and limits the brief ng discharge while calb rises through both thresholds.
-XNc  mc calb VSS VSS sg13_lv_nmos w=0.3u l=1u
+* and limits the brief ng discharge while pub rises through both thresholds.
+XNc  mc pub VSS VSS sg13_lv_nmos w=0.3u l=1u
 
 * NG PULL-UP, EN LOW
 * On while en = 0: the same T-switch, its gate the EN pin level restored

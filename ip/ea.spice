@@ -63,6 +63,9 @@ XMiy  y   vbp VIN VIN sg13_lv_pmos w=2.4u l=5u
 XMdy  y   y   px2 VIN sg13_lv_pmos w=0.15u l=4u
 XMpd2 px2 px2 VIN VIN sg13_lv_pmos w=0.75u l=0.13u
 XMpu  ng  y   px  VIN sg13_lv_pmos w=1u l=0.5u
+* Myc holds y at VIN while cal is high, so Pu cannot fire on a trial code far from balance: in a
+* re-arm after a brown-out the search runs with the pass gate left floating at its last level.
+XMyc  y   calb VIN VIN sg13_lv_pmos w=0.3u l=0.13u
 * Mpd clamps ng one diode below VIN. Without it, or at 10x its width, Pu cut the pass off and the
 * loop fell into a limit cycle; at this width the pass keeps ~25x Pu's current (R13).
 XMpd  px  px  VIN VIN sg13_lv_pmos w=40u l=0.13u ng=8

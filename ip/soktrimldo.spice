@@ -1,13 +1,14 @@
 * soktrimldo: the IP. The analog top (ldo) and the calibration logic (sar_logic, the SystemVerilog
 * state machine through d_cosim, behind kit standard cells). Wiring only.
 * Pins: VIN VSS supply (1.15..1.30 V); VOUT 1.000 V, 0..2 mA; VREF 0.5 V (gates only);
-* CLK 1 MHz calibration clock; EN enable; BYP test (trim at mid-scale while high); RDY loop closed.
-* The logic's force inputs (bench-only, for the hold bench) are tied to VSS here; the code
+* CLK 1 MHz calibration clock; EN enable; BYP test (trim at mid-scale while high); RDY loop closed;
+* BO brown-out (high from a VIN dip until the recalibration after it ends).
+* The logic's bench-only inputs (scrambled start, force) are tied to VSS here; the code
 * read-back c5..c0 is left for benches to probe as xdut.c5 ... xdut.c0.
-.subckt soktrimldo VIN VSS VOUT VREF CLK EN BYP RDY
-Xana VIN VSS VOUT VREF EN inn inn cal calb ssb lat_en lat_clk
-+ t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 bok vok dec decb ldo
-Xlog VIN VSS CLK EN BYP bok vok dec VSS VSS VSS VSS VSS VSS VSS
-+ t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 cal calb ss ssb lat_en lat_clk RDY
+.subckt soktrimldo VIN VSS VOUT VREF CLK EN BYP RDY BO
+Xana VIN VSS VOUT VREF EN inn inn cal calb pub ssb lat_en lat_clk
++ t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 bok vok pok dec decb ldo
+Xlog VIN VSS CLK EN BYP pok bok vok dec VSS VSS VSS VSS VSS VSS VSS VSS
++ t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 cal calb pub ss ssb lat_en lat_clk RDY BO
 + c5 c4 c3 c2 c1 c0 sar_logic
 .ends soktrimldo

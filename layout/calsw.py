@@ -10,9 +10,9 @@ CALSW_DEVICES = [
     ("XPr",  "pmos", 1.0,  0.13, 1, 1, "inn", "calb", "vref", "VIN"),
     ("XNf",  "nmos", 0.5,  0.25, 1, 1, "inn", "calb", "fb",   "VSS"),
     ("XPf",  "pmos", 1.0,  0.13, 1, 1, "inn", "cal",  "fb",   "VIN"),
-    ("XPc1", "pmos", 20.0, 0.13, 4, 1, "mc",  "calb", "VIN",  "VIN"),
-    ("XPc2", "pmos", 20.0, 0.5,  4, 1, "ng",  "calb", "mc",   "VIN"),
-    ("XNc",  "nmos", 0.3,  1.0,  1, 1, "mc",  "calb", "VSS",  "VSS"),
+    ("XPc1", "pmos", 20.0, 0.13, 4, 1, "mc",  "pub",  "VIN",  "VIN"),
+    ("XPc2", "pmos", 20.0, 0.5,  4, 1, "ng",  "pub",  "mc",   "VIN"),
+    ("XNc",  "nmos", 0.3,  1.0,  1, 1, "mc",  "pub",  "VSS",  "VSS"),
     ("XIp1", "pmos", 0.3,  1.0,  1, 1, "enb", "en",   "VIN",  "VIN"),
     ("XIn1", "nmos", 0.3,  0.13, 1, 1, "enb", "en",   "VSS",  "VSS"),
     ("XIp2", "pmos", 0.6,  0.13, 1, 1, "enr", "enb",  "VIN",  "VIN"),
@@ -28,7 +28,7 @@ CALSW_ROWS = [
     ("VIN", ["XPr", "XPf", "XIp1", "XIp2"]),
     ("VIN", ["XPc1", "XPc2", "XPe2", "XPe1"]),
 ]
-CALSW_PORTS = ["VIN", "VSS", "fb", "vref", "inn", "cal", "calb", "ng", "en"]
+CALSW_PORTS = ["VIN", "VSS", "fb", "vref", "inn", "cal", "calb", "pub", "ng", "en"]
 
 
 if __name__ == "__main__":

@@ -297,6 +297,7 @@ EA_DEVICES = [
     ("Miy",  "pmos", 2.4,  5.0,  1, 1,  "y",   "vbp",  "VIN", "VIN"),
     ("Mpu",  "pmos", 1.0,  0.5,  1, 1,  "ng",  "y",    "px",  "VIN"),
     ("Mdy",  "pmos", 0.15, 4.0,  1, 1,  "y",   "y",    "px2", "VIN"),
+    ("Myc",  "pmos", 0.3,  0.13, 1, 1,  "y",   "calb", "VIN", "VIN"),
     ("Mpd2", "pmos", 0.75, 0.13, 1, 1,  "px2", "px2",  "VIN", "VIN"),
     ("Mpd",  "pmos", 40.0, 0.13, 8, 1,  "px",  "px",   "VIN", "VIN"),
     ("Mic",  "pmos", 4.0,  5.0,  1, 1,  "nd",  "vbp",  "VIN", "VIN"),
@@ -316,7 +317,7 @@ EA_ROWS = [
     ("VSS", ("D A B B A D", {"A": "Mn1", "B": "Mn2"})),
     ("s",   ("D A B A B A B D", {"A": "Mp1", "B": "Mp2"})),
     ("s",   ("D B A B A B A D", {"A": "Mp1", "B": "Mp2"})),
-    ("VIN", ["Mt", "Mir", "Miy", "Mdy", "Mpd2", "Mic", "Mpu", "Mpd", "Mgp"]),
+    ("VIN", ["Mt", "Mir", "Miy", "Mdy", "Mpd2", "Mic", "Mpu", "Mpd", "Mgp", "Myc"]),
 ]
 EA_PORTS = ["VIN", "VSS", "inp", "inn", "vbp", "vbn", "ssb", "cal", "calb", "n1", "n1d", "nd", "ng"]
 

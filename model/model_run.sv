@@ -17,7 +17,7 @@ module model_run;
   logic       clk = 1'b0;
   logic       en  = 1'b0;
   logic       byp = 1'b0;
-  logic       rdy;
+  logic       rdy, bo;
   logic [5:0] code;
 
   soktrimldo_model dut (
@@ -29,6 +29,7 @@ module model_run;
     .byp      (byp),
     .vout     (vout),
     .rdy      (rdy),
+    .bo       (bo),
     .code     (code)
   );
 

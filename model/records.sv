@@ -20,7 +20,7 @@ module records;
   logic       clk = 1'b0;
   logic       en  = 1'b0;
   logic       byp = 1'b0;
-  logic       rdy;
+  logic       rdy, bo;
   logic [5:0] code;
 
   soktrimldo_model dut (
@@ -32,6 +32,7 @@ module records;
     .byp      (byp),
     .vout     (vout),
     .rdy      (rdy),
+    .bo       (bo),
     .code     (code)
   );
 

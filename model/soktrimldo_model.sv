@@ -11,20 +11,22 @@ module soktrimldo_model (
   input  logic       byp,
   output real        vout,      // V
   output logic       rdy,
+  output logic       bo,
   output logic [5:0] code
 );
 
-  localparam realtime STEP_NS    = 10.0;
-  localparam real     KELVIN     = 273.15;
-  localparam real     MID_CODE   = 32.0;
-  localparam real     TAU_OFF_US = 100.0;  // 1 Mohm divider into 100 pF
+  localparam realtime STEP_NS     = 10.0;
+  localparam real     KELVIN      = 273.15;
+  localparam real     MID_CODE    = 32.0;
+  localparam real     TAU_OFF_US  = 100.0;  // 1 Mohm divider into 100 pF
+  localparam real     PASS_ON_OHM = 3.2;    // 200 x 5/0.13 um fully on at VIN 0.9 V, tt
 
   // PARAMETERS
-  localparam int PARAMS = 13;
+  localparam int PARAMS = 14;
   string param_names [PARAMS] = '{
     "vdd_v", "temp_c", "vref_v", "vout_mid_v", "lsb_mv", "cal_balance_code",
     "loadreg_mv_per_ma", "linereg_mv_per_v", "ss_v_per_us", "tau_us",
-    "vok_rise_v", "vok_fall_v", "bias_start_us"
+    "vok_rise_v", "vok_fall_v", "bias_start_us", "por_trip_v"
   };
 
   real param_values [PARAMS];
@@ -43,6 +45,7 @@ module soktrimldo_model (
   real vok_rise_v;
   real vok_fall_v;
   real bias_start_us;
+  real por_trip_v;          // V, VIN at which pok rises
 
   bit params_loaded = 1'b0;
 
@@ -110,11 +113,14 @@ module soktrimldo_model (
     vok_rise_v        = param("vok_rise_v");
     vok_fall_v        = param("vok_fall_v");
     bias_start_us     = param("bias_start_us");
+    por_trip_v        = param("por_trip_v");
 
     if (lsb_mv <= 0.0 || ss_v_per_us <= 0.0 || tau_us <= 0.0 || bias_start_us < 0.0)
       $fatal(1, "soktrimldo_model: %s: a step, rate, time constant or delay below zero", path);
     if (vok_fall_v >= vok_rise_v)
       $fatal(1, "soktrimldo_model: %s: vok_fall_v must lie below vok_rise_v", path);
+    if (por_trip_v <= 0.0 || por_trip_v >= vok_fall_v)
+      $fatal(1, "soktrimldo_model: %s: por_trip_v must lie between 0 and vok_fall_v", path);
   endtask
 
   initial begin
@@ -123,13 +129,14 @@ module soktrimldo_model (
   end
 
   // CALIBRATION LOGIC
-  logic       bok, vok, dec;
+  logic       pok, bok, vok, dec;
   logic [5:0] trim;
-  logic       cal, ss, lat_en, lat_clk;
+  logic       cal, pu, ss, lat_en, lat_clk;
 
   sar u_sar (
     .clk     (clk),
     .en      (en),
+    .pok     (pok),
     .bok     (bok),
     .vok     (vok),
     .dec     (dec),
@@ -137,10 +144,12 @@ module soktrimldo_model (
     .trim    (trim),
     .code    (code),
     .cal     (cal),
+    .pu      (pu),
     .ss      (ss),
     .lat_en  (lat_en),
     .lat_clk (lat_clk),
-    .rdy     (rdy)
+    .rdy     (rdy),
+    .bo      (bo)
   );
 
   // TRIM AND OFFSET
@@ -149,16 +158,28 @@ module soktrimldo_model (
   real lsb_t_mv;        // trim step at temp_c, mV at VOUT
   real balance_t_code;  // cal_balance_code at temp_c
   real e_cal_mv;        // latch input during calibration, mV at VOUT
-  real vout_target_v;   // closed-loop VOUT
+  real vout_loop_v;     // closed-loop VOUT
+  real vout_max_v;      // VIN less the dropout of the pass fully on
+  real vout_target_v;
+
+  // The pass gate keeps its level while a re-arm searches (cal high, pu low), so VOUT stays on
+  // the code that the loop last regulated to. The code is read 1 ns after a change, once code
+  // and cal have both moved at their clock edge.
+  logic [5:0] loop_trim = 6'd32;
+
+  always @(trim, cal)
+    #1 if (cal !== 1'b1) loop_trim = trim;
 
   assign lsb_t_mv       = lsb_mv * (temp_c + KELVIN) / (temp_nom_c + KELVIN);
   assign balance_t_code = MID_CODE + (cal_balance_code - MID_CODE) * lsb_mv / lsb_t_mv;
   assign e_cal_mv       = lsb_t_mv * (balance_t_code - trim);
 
-  assign vout_target_v  = vout_mid_v
-                        + lsb_t_mv * (trim - MID_CODE) / 1000.0
+  assign vout_loop_v    = vout_mid_v
+                        + lsb_t_mv * (loop_trim - MID_CODE) / 1000.0
                         - loadreg_mv_per_ma * iload_ma / 1000.0
                         + linereg_mv_per_v * (vin - vdd_v) / 1000.0;
+  assign vout_max_v     = vin - PASS_ON_OHM * iload_ma / 1000.0;
+  assign vout_target_v  = (vout_loop_v < vout_max_v) ? vout_loop_v : vout_max_v;
 
   // CALIBRATION LATCH
   // The latch decides as its strobe rises and holds the decision until the next strobe; with
@@ -167,14 +188,19 @@ module soktrimldo_model (
     if (!lat_en) dec <= 1'b0;
     else         dec <= (e_cal_mv > 0.0);
 
-  // BIAS
-  realtime en_rise_ns = 0.0;
-  logic    bias_up    = 1'b0;
+  // POWER-ON RESET
+  assign pok = (vin > por_trip_v);
 
-  always @(posedge en) en_rise_ns = $realtime;
+  // BIAS
+  // It starts again after EN rises or VIN comes back above the por trip.
+  realtime bias_start_ns = 0.0;
+  logic    bias_up       = 1'b0;
+
+  always @(posedge en, posedge pok) bias_start_ns = $realtime;
 
   always #(STEP_NS)
-    bias_up = (en === 1'b1) && ($realtime - en_rise_ns >= bias_start_us * 1000.0);
+    bias_up = (en === 1'b1) && (pok === 1'b1)
+              && ($realtime - bias_start_ns >= bias_start_us * 1000.0);
 
   assign bok = en & bias_up;
 
@@ -186,11 +212,11 @@ module soktrimldo_model (
     else if (vin < vok_fall_v) vok = 1'b0;
 
   // OUTPUT
-  // The pass is on only while EN is high and cal is low; an unknown level counts as off.
+  // The pass is off while EN is low or calsw pulls its gate up. An unknown level counts as off.
   logic pass_on;
   real  ss_step_v;
 
-  assign pass_on   = en & ~cal;
+  assign pass_on   = en & ~pu;
   assign ss_step_v = ss_v_per_us * STEP_NS / 1000.0;
 
   initial vout = 0.0;
@@ -200,6 +226,8 @@ module soktrimldo_model (
       vout = vout * $exp(-STEP_NS / (TAU_OFF_US * 1000.0));
     else if (ss === 1'b1 && vout < vout_target_v)
       vout = (vout + ss_step_v < vout_target_v) ? vout + ss_step_v : vout_target_v;
+    else if (vout > vin)  // VIN falling below VOUT pulls it down through the pass at once
+      vout = vout_target_v;
     else
       vout = vout_target_v + (vout - vout_target_v) * $exp(-STEP_NS / (tau_us * 1000.0));
 

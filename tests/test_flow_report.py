@@ -164,3 +164,22 @@ def test_area_garbled_report_fails(tmp_path, old, new):
     path = altered(tmp_path, "final_report.log", old, new)
     with pytest.raises(report.ReportError):
         report.logic_area(path)
+
+
+# GATE-LEVEL NETLIST
+
+def test_netlist_same_and_stale(tmp_path):
+    a, b = tmp_path / "a.spice", tmp_path / "b.spice"
+    a.write_text(".subckt sar_gl a b\n.ends\n")
+    b.write_text(".subckt sar_gl a b\n.ends\n")
+    assert report.netlist_stale(a, b) == 0
+    b.write_text(".subckt sar_gl a c\n.ends\n")
+    assert report.netlist_stale(a, b) == 1
+    assert report.netlist_stale(b, a) == 1
+
+
+def test_netlist_missing_fails(tmp_path):
+    a = tmp_path / "a.spice"
+    a.write_text("x\n")
+    with pytest.raises(report.ReportError):
+        report.netlist_stale(a, tmp_path / "none.spice")

@@ -8,6 +8,7 @@ import pytest
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 CASES = os.path.join(HERE, "cases")
+FAULTS = os.path.join(HERE, "faults")
 BENCH = os.path.join(ROOT, "tests", "logic", "logic_bench.sh")
 RUNNER = os.path.join(ROOT, "model", "run.sh")
 PARAMS_TT = os.path.join(CASES, "model_params_tt.txt")
@@ -29,11 +30,11 @@ def run_bench(tmp_path, rtl):
     return p.returncode, figures(p.stdout), p.stdout
 
 
-def patched_rtl(tmp_path, patch):
+def patched_rtl(tmp_path, patch, folder=CASES):
     copy = tmp_path / "project"
     (copy / "rtl").mkdir(parents=True)
     shutil.copy(os.path.join(ROOT, "rtl", "sar.sv"), copy / "rtl" / "sar.sv")
-    with open(os.path.join(CASES, patch)) as f:
+    with open(os.path.join(folder, patch)) as f:
         subprocess.run(["patch", "-p1", "-s"], cwd=copy, stdin=f, check=True)
     return copy / "rtl" / "sar.sv"
 
@@ -80,6 +81,14 @@ def test_bench_unknown_output(tmp_path):
     assert figs["failures"] > 0 or figs["unknown_outputs"] > 0
 
 
+def test_bench_second_rearm(tmp_path):
+    code, figs, out = run_bench(tmp_path, patched_rtl(tmp_path, "logic_brown_copy.patch", FAULTS))
+    assert code == 0, out
+    assert figs["failures"] > 0
+    assert "state sequence RUN WAIT SEARCH RELEASE RUN WAIT" in out
+    assert figs["unknown_outputs"] == 0
+
+
 def test_bench_missing_rtl(tmp_path):
     code, figs, _ = run_bench(tmp_path, tmp_path / "none.sv")
     assert code != 0
@@ -92,6 +101,21 @@ def test_model_missing_name(tmp_path):
     code, figs, out = run_model(tmp_path, write_params(tmp_path / "p.txt", tau_us=None))
     assert code != 0
     assert "no value for tau_us" in out
+    assert "model_code" not in figs
+
+
+def test_model_missing_por_trip(tmp_path):
+    code, figs, out = run_model(tmp_path, write_params(tmp_path / "p.txt", por_trip_v=None))
+    assert code != 0
+    assert "no value for por_trip_v" in out
+    assert "model_code" not in figs
+
+
+@pytest.mark.parametrize("trip", [1.09, 0.0])
+def test_model_por_trip_out_of_order(tmp_path, trip):
+    code, figs, out = run_model(tmp_path, write_params(tmp_path / "p.txt", por_trip_v=trip))
+    assert code != 0
+    assert "por_trip_v must lie between 0 and vok_fall_v" in out
     assert "model_code" not in figs
 
 

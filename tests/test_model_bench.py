@@ -103,6 +103,9 @@ def block_run(tmp_path, blocks):
                 [(v, v if v >= 1.1 else 0.0) for v in up])
     write_table(tmp_path / "model_vok_down.dat", ["v-sweep", "v(vok)"],
                 [(v, v if v >= 1.08 else 0.0) for v in up[::-1]])
+    sweep = np.arange(0.3, 1.2005, 0.001)
+    write_table(tmp_path / "model_por_up.dat", ["v-sweep", "v(pok)", "v(vin)"],
+                [(v, v if v >= 0.82 else 0.0, v) for v in sweep])
     # bok at 1.4 us (0.4 us after EN); VOUT rises at 0.1 V/us from the release
     t = np.linspace(0, 60e-6, 6001)
     bok = np.where(t >= 1.4e-6, 1.2, 0.0)
@@ -127,6 +130,7 @@ def test_parameters_known(tmp_path):
     assert p["tau_us"] == pytest.approx(1e6 / (2 * math.pi * 1e5), rel=0.02)
     assert p["vok_rise_v"] == pytest.approx(1.0995, abs=6e-4)
     assert p["vok_fall_v"] == pytest.approx(1.0795, abs=6e-4)
+    assert p["por_trip_v"] == pytest.approx(0.8195, abs=6e-4)
     assert p["bias_start_us"] == pytest.approx(0.4, abs=0.02)
     assert p["ss_v_per_us"] == pytest.approx(0.1, rel=0.01)
 
@@ -145,9 +149,10 @@ def test_parameters_missing_value(tmp_path):
         mb.parameters(str(tmp_path), 1.2, 27)
 
 
-def test_parameters_missing_file(tmp_path):
+@pytest.mark.parametrize("name", ["model_release.dat", "model_por_up.dat"])
+def test_parameters_missing_file(tmp_path, name):
     block_run(tmp_path, BLOCKS)
-    os.remove(tmp_path / "model_release.dat")
+    os.remove(tmp_path / name)
     with pytest.raises(MeasureError):
         mb.parameters(str(tmp_path), 1.2, 27)
 

@@ -435,6 +435,30 @@ def plot_startup(spec, png):
     return [relative(spec, run)]
 
 
+def plot_brownout(spec, png):
+    run = run_folder(spec, "brownout", "tt_gload_0.002")
+    times = stimulus_times(run, "brownout_times.txt", ["c_end", "vdd"])
+    t, vout, vin, rdy, bo = record(run, "brownout.dat", ["v(vout)", "v(vin)", "v(rdy)", "v(bo)"],
+                                   times["c_end"])
+    # the deck's own gload and signoff's are both in run.sp, which label() refuses
+    title = f"VIN steps and dips to 1.06, 0.5 and 0 V, 2 mA (2 mS load), tt, {times['vdd']:g} V"
+
+    fig, (supply_ax, flag_ax) = new_figure(2, ratios=[2, 1])
+    band(supply_ax)
+    supply_ax.plot(t * 1e6, vin, color="tab:red", lw=1, label="VIN")
+    supply_ax.plot(t * 1e6, vout, color="black", lw=1, label="VOUT")
+    flag_ax.plot(t * 1e6, rdy, color="tab:green", lw=1, label="RDY")
+    flag_ax.plot(t * 1e6, bo, color="tab:orange", lw=1, label="BO")
+    supply_ax.set_ylabel("VIN, VOUT (V)")
+    flag_ax.set_ylabel("RDY, BO (V)")
+    flag_ax.set_xlabel("time (µs)")
+    flag_ax.set_xlim(0, t[-1] * 1e6)
+    supply_ax.legend(fontsize=8, loc="lower left")
+    flag_ax.legend(fontsize=8, loc="lower left")
+    save(fig, png, title, [run])
+    return [relative(spec, run)]
+
+
 def read_trim(run):
     path = os.path.join(run, "trim.dat")
     table = load(path)
@@ -532,7 +556,7 @@ def plot_offset_hist(spec, png):
 
 PLOTS = (("loop.png", plot_loop), ("psrr.png", plot_psrr), ("step.png", plot_step),
          ("line.png", plot_line), ("startup.png", plot_startup), ("trim.png", plot_trim),
-         ("offset_hist.png", plot_offset_hist))
+         ("offset_hist.png", plot_offset_hist), ("brownout.png", plot_brownout))
 
 
 def main(argv):

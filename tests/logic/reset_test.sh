@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Icarus reset test of the calibration logic (design review R10).
+# Icarus reset test of the calibration logic (design review R10 and R25).
 #
 #   tests/logic/reset_test.sh [RTL]    RTL defaults to rtl/sar.sv (a fault passes its copy)
 #

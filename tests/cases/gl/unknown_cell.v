@@ -1,0 +1,6 @@
+module small (a, y);
+ input a;
+ output y;
+ sg13g2_inv_9 _1_ (.A(a),
+    .Y(y));
+endmodule

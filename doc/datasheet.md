@@ -29,10 +29,11 @@ kit's two standard cells of the logic's interface as Magic extracts them from th
 | VSS | supply | ground |
 | VOUT | output | 1.000 V, 0 to 2 mA |
 | VREF | input | 0.5 V reference, MOS gates only (the benches drive it through 10 kΩ) |
-| CLK | input | 1 MHz calibration clock; it can stop once RDY is high and must run from EN rising until then |
+| CLK | input | 1 MHz calibration clock; it can stop once RDY is high and must run from EN rising until then, and again from BO rising until RDY |
 | EN | input | high: calibrate, then regulate; low: pass off, blocks off, logic reset |
 | BYP | input | test only, tied low in use: while high the trim is held at mid-scale (100000) |
-| RDY | output | high once the loop runs on the found code |
+| RDY | output | high once the loop runs on the found code; low at once when VIN falls below the brown-out trip |
+| BO | output | brown-out: high from a VIN dip below the trip until the recalibration that follows it ends with RDY high; low while EN is low and after EN rises with VIN good |
 
 ## Operating conditions
 
@@ -48,12 +49,35 @@ kit's two standard cells of the logic's interface as Magic extracts them from th
 
 ## Operation
 
-EN high starts the bias. The logic leaves reset two clocks after EN and bok (the bias carries
-current) are both high, waits 12 clocks with VIN good (vok, trip about 1.10 V rising with about
-22 mV of hysteresis), and then searches 6 bits at 3 clocks a bit. During the search the pass is
+EN high starts the bias. The logic leaves reset two clocks after EN, bok (the bias carries
+current) and pok (the power-on reset) are all high, waits 12 clocks with VIN good (vok, trip
+about 1.10 V rising with about 19 mV of hysteresis), and then searches 6 bits at 3 clocks a bit. During the search the pass is
 off and VOUT is not driven. The loop is then released with the second stage's sink limited for
-24 clocks (RELEASE), and RDY rises 58 clocks after EN. The code is held until EN falls, whatever
-the temperature does; bok is ignored once RDY is high, so a bias dip does not restart the search.
+24 clocks (RELEASE), and RDY rises 58 clocks after EN. The code is held until EN falls or a
+brown-out re-arms the search, whatever the temperature does; bok is ignored once RDY has been
+high, so a bias dip alone does not restart the search.
+
+## Brown-out
+
+The VIN-good comparator stays on while EN is high (about 91 nA at tt with its 24.6 MΩ divider)
+and serves as the brown-out detector: vok falls at about 1.085 V and rises at about 1.10 V. In RUN
+a fall of vok sets the brown-out flag without a clock edge, so BO rises and RDY falls at once,
+with CLK running or stopped. The loop keeps regulating on the held code, and VOUT follows VIN less
+the pass's dropout. A system that stops CLK in RUN must restart it when BO rises.
+
+Once vok has been high for 12 clocks the search runs again (the re-arm). The amplifier's inputs
+are shorted to VREF and the latch reads the second stage as in the first calibration, but the
+pass gate is left at its last level: the calibration switches' pull-up stays off and the
+class-AB pull-up is held off (Myc), so VOUT stays up on the old code while the new one is found.
+RELEASE then hands the pass gate back to the amplifier on the new code, RDY rises and BO clears.
+A dip during the search or RELEASE sends the logic back to its wait, so no decision made on a low
+VIN is kept; in a re-arm the loop then runs on the held code meanwhile.
+
+Below about 0.8 V the power-on reset (por, about 15 nA at tt) holds every flop of the logic in
+reset, whatever state the flops come back in, and for a few microseconds after VIN passes its
+trip again. A full calibration follows as at power-up, with the pass off, and BO stays high
+until it ends. A shallow dip shorter than the detector's response may pass unflagged, with the
+code kept. EN low clears BO and resets the logic at any time.
 
 Note that VOUT is not held low before RDY. In the power_up bench (VIN from 0 in 20 µs with EN
 high, VREF already at 0.5 V) VOUT sits at 0.03 to 0.24 V with VIN at 0 and rises to 0.15 to
@@ -191,7 +215,20 @@ logic's own supply current is not simulated (d_cosim has none) and is not estima
 | reenable_time | 100 µs | an EN-low pulse in SEARCH and in RUN must be followed by a full calibration within the enable budget |
 | latch_decisions, latch_offset, latch_decision_time | 0 wrong, ±3 mV, 100 ns | the latch reads nd, whose swing is about 280 mV a code near balance, so 3 mV is below 0.02 code; one clock phase is 1 µs |
 | vin_good_trip, vin_good_hysteresis | 1.07 to 1.13 V, 10 to 50 mV | below the lowest VIN of 1.15 V with margin, and enough hysteresis to ride out supply noise |
-| calibration_switch_drop, calibration_switch_leakage | 50 mV, 1 nA | the pass must be off during the search (VIN − ng small), and the open switches must not load the pass gate in RUN |
+| calibration_switch_drop, calibration_switch_leakage | 50 mV, 1 nA | the pass must be off during the search (VIN − ng small), and the open switches must not load the pass gate in RUN, nor in a re-arm search, where the pass gate is left floating |
+| brownout_trip | 1.05 to 1.12 V | the falling trip lies below the lowest VIN of 1.15 V with room for the detector's offset, and above the level at which the loop loses regulation |
+| brownout_detect_us | 0 to 5 µs | BO must rise before a slow dip has taken VIN far below the trip; timed from VIN crossing 1.12 V, the top of the trip's window |
+| brownout_recovery_us | 100 µs | VIN back above 1.15 V to RDY high with VOUT in band, as the calibration-time rows allow from EN |
+| brownout_vout_min | ≥ 0.97 V | the retention supply must not drop while the re-arm finds its new code; 0.97 V leaves 15 mV under the output band for the re-arm's hand-over |
+| brownout_false_trips | 0 | VIN steps inside the range must not flag, re-arm or change the code |
+| calibration_dip_code, calibration_dip_recovery | ±1 code, 100 µs | a dip inside the search or RELEASE must not leave a code decided on a low VIN (R28) |
+| por_trip | 0.6 to 1.0 V | under the brown-out trip, above the standard cells' retention |
+| por_detect_us | ≤ 1 µs | the flops must be held in reset before a fast fall has taken VIN far below the trip |
+| por_release_us | 1 to 5 µs | the flops must see a held reset once VIN is up, and the calibration budget must not suffer |
+| por_current | 20 nA at tt | a share of the 6 µA budget that the brown-out mode can afford |
+| por_fast_power_up | ≥ 1.0 V | pok must end high after VIN rises from 0 in 1 µs |
+| flow_gl_netlist | 0 | the committed gate-level netlist must be the one the flow makes of the present RTL |
+| quiescent_goal (stretch) | 6.3 µA at tt | the quiescent current with the power-on reset and the detector on |
 
 ## Area
 
@@ -246,8 +283,10 @@ is forced on either side. Figures from the model bench of the same CI run, every
   resistance inside a block is not extracted either (signoff: "wire resistance is extracted only
   where parasitics = \"rc\""); capacitance is.
 - Antenna rules and the kit's density rules were not run on the drawn blocks (signoff notes both).
-- The logic's gate-level netlist is not simulated; d_cosim runs rtl/sar.sv through Verilator.
-- The logic's supply current: no power report of the flow was made.
+- The logic's gate-level netlist is not simulated in the whole-circuit runs; d_cosim runs
+  rtl/sar.sv through Verilator and draws no current. The logic's own supply current is simulated
+  apart, on the kit's standard-cell transistors, by `make logic-iq` (about 20 CPU-minutes a corner,
+  so not in CI); its recorded figures are in doc/logic-iq.md.
 - Loads above 2 mA, VIN outside 1.15 to 1.30 V and temperatures outside 0 to 85 °C.
 - Records too long for CI (the search across the whole trim range, VOUT at every code) use the
   model: `make model-records`, doc/model-records.md.

@@ -310,6 +310,67 @@ own copy in the metal layer then shielded a second wide line behind it: two 2 um
 0.22 um apart passed. Found while drawing the pass; the check now runs unshielded, with a test of
 facing wide lines on Metal1 and Metal2.
 
+## Brown-out
+
+**A dip to 1.06 V was flagged late.** With the first detector of the brown-out mode (falling trip
+1.073 V at tt) the brownout bench at tt, no load, raised BO 4.4 us after VIN crossed 1.12 V on
+the dip that stops at 1.06 V, against 5 us. Cause: at 1.06 V the tap lies only 6 mV under VREF,
+and the comparator's ~35 nA tail moves o1 at about 0.1 V/us with that overdrive; deeper dips
+were flagged sooner. Fix: the hysteresis piece Rh from 0.4 to 0.2 of a divider unit, so the
+falling trip sits at 1.085 V and the rising one stays at 1.10 V (hysteresis 18 to 19 mV). Now
+(brownout, every corner, schematic por, the other blocks extracted): 2.0 to 3.6 us.
+
+**A current-sink load drove VOUT below VSS.** The first brownout deck stepped a 2 mA current sink
+on after the first calibration. After the 0 V dip the logic runs a full calibration with the
+pass held off, and the ideal sink pulled VOUT below VSS until junctions conducted; fb followed,
+the calibration switches' junctions fed inn, and the search ended on code 15 where the
+undisturbed one gives 32 (tt). A retention supply's load falls with VOUT, so the deck's load is a
+2 mS conductance (2 mA at 1.000 V), present from the start.
+
+**The detector without a bias.** A dead or restarting bias leaves vbn at 0.13 to 0.27 V, too
+little for any leakage-based pull-up to hold vok low with certainty. A long strong-inversion
+PMOS stack (Md, six 0.15/95 um devices, 7.9 to 9.5 nA over the corners) pulls o2 high against
+the vbn sink, so vok stays low until the sink's current is back. With Md's gates on VSS, ngspice
+stopped with "timestep too small" as en fell; the gates are on the inverted EN, and the vgood
+bench's en edges take 1 us.
+
+**Detection slower once drawn.** The extracted detector flagged 1.5 to 1.8 us after its trip
+(vgood bench, 0.1 V/us), against 0.8 us on the schematic. The tap did not lag; o1 took about
+1.3 us to fall, set by the tail's gm against its 18 fF of wiring. The tail went up 1.5 times and
+Cb down from 26 to 23 um, so the tap leads a falling ramp slightly: 0.9 to 1.2 us. Note that the
+kit's rhigh model already holds its capacitance to substrate, and Magic adds about 25 fF a
+divider node on top, so the extraction counts it twice.
+
+**The instants of the second and third dips.** The dips deck times its dips from the first
+transient's measured strobe and RELEASE. Those vectors belong to the first transient's plot and
+are gone once the next transient runs, so the third one started with an empty time; the deck
+keeps the instants as control variables (strings).
+
+**The power-on reset's long reference stopped ngspice.** A first reset took its sink from a
+line of ten 0.15/100 um PMOS in series (about 6 nA at 1.2 V, gates on VSS). The block bench ran
+only with the step held at 50 ns, and every whole-circuit deck stopped with "timestep too small"
+at a VIN ramp or a dip. A line of three ran at the decks' 0.5 us ceiling, so the reference is
+three devices with their gates on q.
+
+**A false release at low VIN.** With the three devices' gates on VSS the line conducts only above
+two thresholds, while the detector's subthreshold current starts lower: on a 1 mV/us ramp at tt
+g followed VIN at about 0.75 of it and pok rose at 0.50 to 0.58 V, then fell again once the line
+turned on. With the gates on q the line needs one threshold and the sink is on before the
+detector (schematic: rising trip 0.79 V, 19.9 nA, release 2.0 us at tt).
+
+**Drawn, the reset does not see a falling VIN.** The extraction puts 42 fF on g and 29 fF on s
+(the long devices' poly and drains, and the rows' tracks), against the 1 to 3 nA that the sink
+carries near the trip. On a fall at 0.1 V/us pok no longer falls before VIN is near 0 V, where it
+follows VIN down; the schematic, with 1 fF estimates, gives 0.9 to 2.3 us. The whole-circuit dips
+still end in a clean reset, because pok holds the logic in reset while VIN climbs back, but the
+por rows for detection, trip and release stay open (signoff/pending). A fall path that does not
+wait for the nA sink, or a layout with short g and s, is the next step.
+
+**The logic's own current takes a gate-level run.** The flow's netlist on the kit's transistor
+cells needs trtol 1 and a 1 ns step ceiling at every clock edge, or ngspice stops; at 1 MHz the
+58 clocks into RUN took over 20 CPU-minutes at tt. The logic_iq bench clocks it at 20 MHz into
+RUN and scales the charge of one clock cycle to 1 MHz.
+
 ## Benches and measurement
 
 **Whole-circuit operating point at 0 C.** The first CI run with the extracted core lost five
@@ -420,3 +481,13 @@ took 26.5 minutes. The fault now wires the VIN-good comparator one divider unit 
 (tests/faults/vgood_tap.patch): the rising trip, the model's vok_rise_v, moves from 1.10 to
 1.22 V, and vin_good_trip catches it at every corner within 20 seconds (one run each on a
 patched clone: 1.2214, 1.2219 and 1.2207 V).
+
+**The brown-out logic in the stock flow.** Yosys turns `always_latch` with a reset into a plain
+latch whose data and gate race, so rtl/sar.sv places the kit's sg13g2_dllrq_1 for the power-on
+flag under `ifdef SYNTHESIS`, with the behavioural latch beside it for simulation. OpenSTA then
+saw the latch's gate (pok) as unclocked; a clock on the pok port made CTS build trees on pok and
+the reset net (+220 um2), so the clock por_gate sits on the latch pin alone, asynchronous to clk.
+A maximum delay from EN to the BO port counted the port's 100 ns output delay and showed -90 ns,
+so the bound adds it back. Verilator reports the scrambled start's hierarchical writes as
+multiple drivers of sar.sv's flops; the waiver sits in rtl/sar_cosim.sv, so the product file
+stays clean.
