@@ -141,8 +141,8 @@ flow:
 gl:
 	python3 tools/gl_spice.py build/flow/results/ihp-sg13g2/sar/base/6_final.v ip/sar_gl.spice
 
-# The logic's own supply current in RUN, on the kit's standard-cell transistors (about 20
-# CPU-minutes a corner, so not in CI): recorded in doc/logic-iq.md
+# The logic's own supply current in RUN, on the kit's standard-cell transistors (more than half an
+# hour a corner, so not in CI): recorded in doc/logic-iq.md
 .PHONY: logic-iq
 logic-iq:
 	signoff sim benches/logic_iq.toml logic_iq --corner tt,ss_cold,ff_hot --samples 0 -j 3 \

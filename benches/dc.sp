@@ -21,8 +21,9 @@ Ed pd 0 vout 0 1
 XMprobe pd pg ps ps sg13_lv_pmos w=5u l=0.13u
 * A 1 Tohm shunt on every node, as in the whole-circuit decks: without it the operating point at
 * ss_cold failed gmin and source stepping and settled 14 mV high at no load, away from the level
-* that the transient benches reach
-.option method=gear reltol=1e-4 rshunt=1e12
+* that the transient benches reach. noopiter: each operating point goes straight to gmin stepping,
+* where direct iteration failed first with the VIN-good divider on in RUN
+.option method=gear reltol=1e-4 rshunt=1e12 noopiter
 .control
 op
 echo "vout_0 $&v(vout)" > dc.txt

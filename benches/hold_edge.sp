@@ -38,7 +38,9 @@ Xcout  VOUT VSS cout
 .ends ldo_offset
 
 .include $ROOT/ip/core.spice
-.option method=gear reltol=1e-4
+* noopiter: every operating point goes straight to gmin stepping. With the VIN-good divider on in
+* RUN, ngspice's direct iteration failed at every one of them first, which doubled the bench's time
+.option method=gear reltol=1e-4 noopiter
 .control
 op
 let vh = v(vsup)

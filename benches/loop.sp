@@ -14,8 +14,9 @@ Iload vout 0 0
 .include $ROOT/benches/ldo_run.spice
 * A 1 Tohm shunt on every node, as in the whole-circuit decks: without it the operating point at
 * ss_cold failed gmin and source stepping and settled 14 mV high at no load, away from the level
-* that the transient benches reach
-.option method=gear reltol=1e-4 rshunt=1e12
+* that the transient benches reach. noopiter: each operating point goes straight to gmin stepping,
+* where direct iteration failed first with the VIN-good divider on in RUN
+.option method=gear reltol=1e-4 rshunt=1e12 noopiter
 .control
 set wr_singlescale
 set wr_vecnames

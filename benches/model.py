@@ -82,6 +82,10 @@ def blocks_deck(env, vdd):
     vother = 1.30 if vdd < 1.225 else 1.15
     deck = header("model blocks: soktrimldo's analog top with the logic's outputs as sources", env)
     deck.append(TOP.format(en="{vdd}", cal="0", calb="{vdd}", ssb="{vdd}"))
+    # a 1 Tohm shunt on every node, as in the dc and loop benches: without it the operating point at
+    # 2 mA at ss_cold settled 3.4 mV high, and the model's load regulation changed sign
+    # noopiter: straight to gmin stepping, where direct iteration failed first at every point
+    deck.append(".option rshunt=1e12 noopiter")
     c = [".control", "set wr_singlescale", "set wr_vecnames"]
     for code in (MID, CODE_LO, CODE_HI):
         write = ">" if code == MID else ">>"

@@ -18,6 +18,11 @@ POR_DEVICES = [
     ("XMc",  "pmos", 0.15, 40.0,  1, 1, "d",   "s",   "VIN", "VIN"),
     ("XMdd", "nmos", 0.3,  0.13,  1, 1, "d",   "gb",  "VSS", "VSS"),
     ("XCd",  "nmos", 1.0,  1.0,   1, 1, "VSS", "d",   "VSS", "VSS"),
+    ("XMr",  "pmos", 0.15, 0.13,  1, 1, "R",   "R",   "VIN", "R"),
+    ("XCr",  "nmos", 2.0,  2.0,   1, 1, "VSS", "R",   "VSS", "VSS"),
+    ("XMx",  "pmos", 0.15, 1.0,   1, 1, "x",   "VIN", "R",   "R"),
+    ("XMxl", "nmos", 0.15, 40.0,  1, 1, "x",   "q",   "VSS", "VSS"),
+    ("XMdx", "nmos", 0.3,  0.13,  1, 1, "d",   "x",   "VSS", "VSS"),
     ("XI2p", "pmos", 0.3,  0.13,  1, 1, "e",   "d",   "VIN", "VIN"),
     ("XI2n", "nmos", 0.15, 0.13,  1, 1, "e",   "d",   "VSS", "VSS"),
     ("XI3p", "pmos", 0.3,  0.13,  1, 1, "pok", "e",   "VIN", "VIN"),
@@ -28,6 +33,8 @@ POR_DEVICES = [
 # short PMOS
 POR_ROWS = [
     ("VSS", ["XMns", "XMss", "XI1n", "XMdd", "XCd", "XI2n", "XI3n"]),
+    ("VSS", ["XMxl", "XCr", "XMdx"]),
+    ("R",   ["XMr", "XMx"]),
     ("VIN", ["XMd", "XMc", "XM1", "XI2p", "XI3p"]),
     ("VIN", ["XI1p"]),
     ("VIN", ["XMq3"]),

@@ -285,8 +285,8 @@ is forced on either side. Figures from the model bench of the same CI run, every
 - Antenna rules and the kit's density rules were not run on the drawn blocks (signoff notes both).
 - The logic's gate-level netlist is not simulated in the whole-circuit runs; d_cosim runs
   rtl/sar.sv through Verilator and draws no current. The logic's own supply current is simulated
-  apart, on the kit's standard-cell transistors, by `make logic-iq` (about 20 CPU-minutes a corner,
-  so not in CI); its recorded figures are in doc/logic-iq.md.
+  apart, on the kit's standard-cell transistors, by `make logic-iq` (more than half an hour a
+  corner, so not in CI); its recorded figures are in doc/logic-iq.md.
 - Loads above 2 mA, VIN outside 1.15 to 1.30 V and temperatures outside 0 to 85 °C.
 - Records too long for CI (the search across the whole trim range, VOUT at every code) use the
   model: `make model-records`, doc/model-records.md.

@@ -358,18 +358,23 @@ g followed VIN at about 0.75 of it and pok rose at 0.50 to 0.58 V, then fell aga
 turned on. With the gates on q the line needs one threshold and the sink is on before the
 detector (schematic: rising trip 0.79 V, 19.9 nA, release 2.0 us at tt).
 
-**Drawn, the reset does not see a falling VIN.** The extraction puts 42 fF on g and 29 fF on s
+**Drawn, the reset did not see a falling VIN.** The extraction puts 42 fF on g and 29 fF on s
 (the long devices' poly and drains, and the rows' tracks), against the 1 to 3 nA that the sink
 carries near the trip. On a fall at 0.1 V/us pok no longer falls before VIN is near 0 V, where it
 follows VIN down; the schematic, with 1 fF estimates, gives 0.9 to 2.3 us. The whole-circuit dips
 still end in a clean reset, because pok holds the logic in reset while VIN climbs back, but the
-por rows for detection, trip and release stay open (signoff/pending). A fall path that does not
-wait for the nA sink, or a layout with short g and s, is the next step.
+por rows stayed open. A second path now acts on d without waiting for the sink: R holds the
+recent VIN on a gate capacitor in a well of its own, and Mx turns on once VIN has fallen about
+0.5 V below it. Extracted, pok falls 1.8 us (tt) and 0.1 us (ff_hot) after VIN crosses the trip,
+but at ss_cold Mx turns on too late (24 us), and the tt current rose to 20.6 nA; the rows stay in
+signoff/pending. A capacitor from g to VIN (tried, 7 and 10 um MIM) sped the fall at tt and ff_hot
+but moved the tt rising trip down to 0.55 to 0.60 V and did not help ss_cold.
 
 **The logic's own current takes a gate-level run.** The flow's netlist on the kit's transistor
 cells needs trtol 1 and a 1 ns step ceiling at every clock edge, or ngspice stops; at 1 MHz the
-58 clocks into RUN took over 20 CPU-minutes at tt. The logic_iq bench clocks it at 20 MHz into
-RUN and scales the charge of one clock cycle to 1 MHz.
+58 clocks into RUN had not ended after 30 minutes at tt. The logic_iq bench clocks it at 20 MHz
+into RUN and scales the charge of one clock cycle to 1 MHz; it still took more than 30 minutes a
+corner (signoff's time-out), so it runs as `make logic-iq`, outside CI.
 
 ## Benches and measurement
 
