@@ -91,10 +91,14 @@ clean:
 LAYOUT_CELLS := core cout calsw vgood bias por pass latch
 
 .PHONY: layout
+# The kit's PCell library writes a preprocessed module to the temporary folder and removes it
+# after loading; two builds at once (signoff builds its faults side by side) raced on /tmp and one
+# failed with FileNotFoundError, so each build has a folder of its own.
 layout:
-	mkdir -p build/gds
+	mkdir -p build/gds build/tmp
 	for cell in $(LAYOUT_CELLS); do \
-	  KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/$$cell.py || exit 1; \
+	  TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+	    klayout -zz -r layout/$$cell.py || exit 1; \
 	done
 	python3 layout/overview.py build/gds/overview.gds $(addprefix build/gds/,$(addsuffix .gds,cout core vgood bias por pass calsw latch))
 	python3 layout/render.py build/gds/overview.gds doc/layout.png 1000

@@ -266,32 +266,36 @@ def bench_hold_edge(out):
         out("err_mv", 1e3 * (v_hold - VOUT_NOM))
 
 
+TRIM_CODES = np.array(list(range(0, 64, 2)) + [63])
+
+
 def bench_trim(out):
-    """trim.dat: VOUT for codes 0..63 in RUN (columns code, v(vout)), no load. trim_cal.dat: nd - VREF
-    for the same codes in calibration (columns code, v(nd)). The search keeps a trial bit while
-    nd is above VREF, so it ends at the highest code with nd above VREF (0 if there is none)."""
+    """trim.dat: VOUT in RUN at every second code and at 63 (columns code, v(vout)), no load.
+    trim_cal.txt: cal_code, the code that the search ends on when run on operating points in
+    calibration (it keeps a trial bit while nd is above VREF). The closed loop's best code is taken
+    from VOUT interpolated between the codes run, which are 0.5 to 0.9 mV apart."""
     tab = load_file("trim.dat")
     code = column(tab, "code", "trim.dat")
     v = column(tab, "v(vout)", "trim.dat")
-    if code.size != 64 or np.any(code != np.arange(64)):
-        raise MeasureError("trim.dat: codes 0..63 expected in order")
-    steps = np.diff(v) * 1e3
+    if code.size != TRIM_CODES.size or np.any(code != TRIM_CODES):
+        raise MeasureError("trim.dat: codes 0, 2, ..., 62, 63 expected in order")
+    steps = np.diff(v) / np.diff(code) * 1e3
     out("lsb_mv", abs(v[-1] - v[0]) * 1e3 / 63)
     out("step_max_mv", float(np.max(np.abs(steps))))
     out("step_min_mv", float(np.min(np.abs(steps))))
     out("span_mv", (v[-1] - v[0]) * 1e3)
-    cal = load_file("trim_cal.dat")
-    ccode = column(cal, "code", "trim_cal.dat")
-    dnd = column(cal, "v(nd)", "trim_cal.dat")
-    if ccode.size != 64 or np.any(ccode != np.arange(64)):
-        raise MeasureError("trim_cal.dat: codes 0..63 expected in order")
-    above = np.nonzero(dnd > 0)[0]
-    cal_code = int(above[-1]) if above.size else 0
-    best_code = int(np.argmin(np.abs(v - VOUT_NOM)))
+    cal = load_params("trim_cal.txt")
+    if "cal_code" not in cal:
+        raise MeasureError("trim_cal.txt: no cal_code")
+    cal_code = int(cal["cal_code"])
+    if cal_code != cal["cal_code"] or not 0 <= cal_code <= 63:
+        raise MeasureError(f"trim_cal.txt: cal_code {cal['cal_code']} is not a code")
+    every = np.interp(np.arange(64), code, v)
+    best_code = int(np.argmin(np.abs(every - VOUT_NOM)))
     out("cal_code", cal_code)
     out("best_code", best_code)
     out("cal_error_codes", cal_code - best_code)
-    out("cal_vout_mv", 1e3 * (v[cal_code] - VOUT_NOM))
+    out("cal_vout_mv", 1e3 * (every[cal_code] - VOUT_NOM))
 
 
 def load_params(path):

@@ -1,4 +1,4 @@
-trim: VOUT of soktrimldo over all 64 trim codes, and the calibration's balance point over the same codes
+trim: VOUT of soktrimldo over the trim codes, and the code at which the calibration balances
 Vsup vsup 0 {vdd}
 Rsup vsup vin 0.1
 Vref vr 0 0.5
@@ -27,62 +27,106 @@ Vtb0 tb0 0 {vdd}
 .option method=gear reltol=1e-4
 .control
 op
-let vh = v(vsup)
-set vhs = "$&vh"
-echo "code v(vout) v(nd)" > trim.dat
+let vin0 = v(vsup)
+set vh = "$&vin0"
 
-* mode 0, RUN: VOUT per code; mode 1, calibration: the latch input nd per code
-foreach mode 0 1
-  if $mode = 1
-    alter vcal dc = $vhs
-    alter vcalb dc = 0
-    alter vlen dc = $vhs
-    echo "code v(nd)" > trim_cal.dat
-  end
-  foreach b5 0 1
-   foreach b4 0 1
-    foreach b3 0 1
-     foreach b2 0 1
-      foreach b1 0 1
-       foreach b0 0 1
-        let h5 = $b5 * $vhs
-        let l5 = $vhs - h5
-        let h4 = $b4 * $vhs
-        let l4 = $vhs - h4
-        let h3 = $b3 * $vhs
-        let l3 = $vhs - h3
-        let h2 = $b2 * $vhs
-        let l2 = $vhs - h2
-        let h1 = $b1 * $vhs
-        let l1 = $vhs - h1
-        let h0 = $b0 * $vhs
-        let l0 = $vhs - h0
-        alter vt5 dc = $&h5
-        alter vtb5 dc = $&l5
-        alter vt4 dc = $&h4
-        alter vtb4 dc = $&l4
-        alter vt3 dc = $&h3
-        alter vtb3 dc = $&l3
-        alter vt2 dc = $&h2
-        alter vtb2 dc = $&l2
-        alter vt1 dc = $&h1
-        alter vtb1 dc = $&l1
-        alter vt0 dc = $&h0
-        alter vtb0 dc = $&l0
-        op
-        let c = 32*$b5 + 16*$b4 + 8*$b3 + 4*$b2 + 2*$b1 + $b0
-        let dnd = v(xdut.nd) - v(vref)
-        if $mode = 0
-          echo "$&c $&v(vout) $&dnd" >> trim.dat
-        else
-          echo "$&c $&dnd" >> trim_cal.dat
-        end
-       end
-      end
-     end
-    end
-   end
+* RUN: VOUT at every second code and at 63. Each operating point takes a few seconds (gmin
+* stepping, with the VIN-good divider on in RUN), so the codes in between are not run.
+echo "code v(vout) v(nd)" > trim.dat
+foreach c 0 2 4 6 8 10 12 14 16 18 20 22 24 26 28 30 32 34 36 38 40 42 44 46 48 50 52 54 56 58 60 62 63
+  let rest = $c
+  let b = floor(rest/32)
+  let rest = rest - b*32
+  let hi = b*$vh
+  let lo = $vh - hi
+  alter vt5 dc = $&hi
+  alter vtb5 dc = $&lo
+  let b = floor(rest/16)
+  let rest = rest - b*16
+  let hi = b*$vh
+  let lo = $vh - hi
+  alter vt4 dc = $&hi
+  alter vtb4 dc = $&lo
+  let b = floor(rest/8)
+  let rest = rest - b*8
+  let hi = b*$vh
+  let lo = $vh - hi
+  alter vt3 dc = $&hi
+  alter vtb3 dc = $&lo
+  let b = floor(rest/4)
+  let rest = rest - b*4
+  let hi = b*$vh
+  let lo = $vh - hi
+  alter vt2 dc = $&hi
+  alter vtb2 dc = $&lo
+  let b = floor(rest/2)
+  let rest = rest - b*2
+  let hi = b*$vh
+  let lo = $vh - hi
+  alter vt1 dc = $&hi
+  alter vtb1 dc = $&lo
+  let b = floor(rest/1)
+  let rest = rest - b*1
+  let hi = b*$vh
+  let lo = $vh - hi
+  alter vt0 dc = $&hi
+  alter vtb0 dc = $&lo
+  op
+  let dnd = v(xdut.nd) - v(vref)
+  echo "$c $&v(vout) $&dnd" >> trim.dat
+end
+
+* CALIBRATION: the search itself on operating points, which keeps a trial bit while nd is above VREF
+alter vcal dc = $vh
+alter vcalb dc = 0
+alter vlen dc = $vh
+set code = 0
+foreach w 32 16 8 4 2 1
+  let trial = $code + $w
+  set trial = "$&trial"
+  let rest = $trial
+  let b = floor(rest/32)
+  let rest = rest - b*32
+  let hi = b*$vh
+  let lo = $vh - hi
+  alter vt5 dc = $&hi
+  alter vtb5 dc = $&lo
+  let b = floor(rest/16)
+  let rest = rest - b*16
+  let hi = b*$vh
+  let lo = $vh - hi
+  alter vt4 dc = $&hi
+  alter vtb4 dc = $&lo
+  let b = floor(rest/8)
+  let rest = rest - b*8
+  let hi = b*$vh
+  let lo = $vh - hi
+  alter vt3 dc = $&hi
+  alter vtb3 dc = $&lo
+  let b = floor(rest/4)
+  let rest = rest - b*4
+  let hi = b*$vh
+  let lo = $vh - hi
+  alter vt2 dc = $&hi
+  alter vtb2 dc = $&lo
+  let b = floor(rest/2)
+  let rest = rest - b*2
+  let hi = b*$vh
+  let lo = $vh - hi
+  alter vt1 dc = $&hi
+  alter vtb1 dc = $&lo
+  let b = floor(rest/1)
+  let rest = rest - b*1
+  let hi = b*$vh
+  let lo = $vh - hi
+  alter vt0 dc = $&hi
+  alter vtb0 dc = $&lo
+  op
+  let dnd = v(xdut.nd) - v(vref)
+  if dnd gt 0
+    set code = "$trial"
   end
 end
+echo "cal_code $code" > trim_cal.txt
 .endc
 .end

@@ -197,25 +197,26 @@ def test_mean_between_ramp():
 
 # BENCHES, THROUGH THE CLI
 
-def _write_trim(tmp_path, v):
+def _write_trim(tmp_path, v, codes=None):
+    """VOUT at the codes that the trim deck runs (every second code and 63), from a curve given
+    at every code."""
+    codes = m.TRIM_CODES if codes is None else codes
     with open(tmp_path / "trim.dat", "w") as f:
         f.write("code v(vout)\n")
-        for c in range(len(v)):
+        for c in codes:
             f.write(f"{c} {v[c]:.9f}\n")
 
 
-def _write_cal(tmp_path, dnd):
-    with open(tmp_path / "trim_cal.dat", "w") as f:
-        f.write("code v(nd)\n")
-        for c in range(len(dnd)):
-            f.write(f"{c} {dnd[c]:.9f}\n")
+def _write_cal(tmp_path, code):
+    (tmp_path / "trim_cal.txt").write_text(f"cal_code {code}\n")
 
 
 def test_bench_trim_known_lsb(tmp_path):
     v = 0.978 + 0.0007 * np.arange(64)
-    v[40] += 0.0003            # one wide step (1.0 mV), the next narrow (0.4 mV)
+    v[40:] += 0.0006           # one wide step (1.0 mV a code over codes 38..40), the next narrow
+    v[42:] -= 0.0006           # (0.4 mV a code over codes 40..42)
     _write_trim(tmp_path, v)
-    _write_cal(tmp_path, 0.4 - 0.02 * np.arange(64))     # nd above VREF up to code 19
+    _write_cal(tmp_path, 19)
     rc, figs, _ = run("trim", tmp_path)
     assert rc == 0
     assert figs["lsb_mv"][0] == pytest.approx(0.7, abs=1e-4)
@@ -225,7 +226,7 @@ def test_bench_trim_known_lsb(tmp_path):
 
 def test_bench_trim_falling_span_keeps_lsb_positive(tmp_path):
     _write_trim(tmp_path, 1.022 - 0.0007 * np.arange(64))
-    _write_cal(tmp_path, np.full(64, -0.3))
+    _write_cal(tmp_path, 0)
     rc, figs, _ = run("trim", tmp_path)
     assert rc == 0 and figs["lsb_mv"][0] == pytest.approx(0.7, abs=1e-4)
     assert figs["span_mv"][0] == pytest.approx(-44.1, abs=1e-3)
@@ -233,10 +234,11 @@ def test_bench_trim_falling_span_keeps_lsb_positive(tmp_path):
 
 @pytest.mark.parametrize("cross,best", [(40, 31), (25, 31)])
 def test_bench_trim_calibration_code(tmp_path, cross, best):
-    # VOUT crosses 1.000 V between codes 31 and 32 (nearer 31); nd falls through VREF after `cross`
+    # VOUT crosses 1.000 V between codes 31 and 32 (nearer 31), an odd code that the deck does not
+    # run; the search ended on `cross`
     v = 1.0 - 0.0007 * (31.3 - np.arange(64))
     _write_trim(tmp_path, v)
-    _write_cal(tmp_path, 0.3 * np.tanh(cross + 0.5 - np.arange(64)))
+    _write_cal(tmp_path, cross)
     rc, figs, err = run("trim", tmp_path)
     assert rc == 0, err
     assert figs["cal_code"] == [cross] and figs["best_code"] == [best]
@@ -244,14 +246,23 @@ def test_bench_trim_calibration_code(tmp_path, cross, best):
     assert figs["cal_vout_mv"][0] == pytest.approx(0.7 * (cross - 31.3), abs=1e-3)
 
 
-def test_bench_trim_missing_calibration_sweep_fails(tmp_path):
+def test_bench_trim_missing_calibration_search_fails(tmp_path):
     _write_trim(tmp_path, 1.0 + 0.0007 * (np.arange(64) - 32))
     rc, figs, err = run("trim", tmp_path)
-    assert rc != 0 and "trim_cal.dat" in err
+    assert rc != 0 and "trim_cal.txt" in err
+
+
+@pytest.mark.parametrize("value", ["31.5", "64", "abc"])
+def test_bench_trim_garbled_calibration_code_fails(tmp_path, value):
+    _write_trim(tmp_path, 1.0 + 0.0007 * (np.arange(64) - 32))
+    (tmp_path / "trim_cal.txt").write_text(f"cal_code {value}\n")
+    rc, figs, err = run("trim", tmp_path)
+    assert rc != 0 and not figs
 
 
 def test_bench_trim_missing_codes_fail(tmp_path):
-    _write_trim(tmp_path, np.full(60, 1.0))
+    _write_trim(tmp_path, np.full(64, 1.0), codes=range(0, 60, 2))
+    _write_cal(tmp_path, 32)
     rc, figs, _ = run("trim", tmp_path)
     assert rc != 0 and not figs
 

@@ -70,34 +70,27 @@ def test_supply_rejection_is_positive_in_db(tmp_path):
     assert -20 * np.log10(np.abs(h)) == pytest.approx([60, 40, 0])
 
 
-# ------------------------------------------------------------ BALANCE CODE
+# ------------------------------------------------------------ TRIM
 
-def test_balance_from_a_small_table_falling(tmp_path):
-    path = tmp_path / "trim_cal.dat"
-    write_table(path, "code v(nd)", [(c, 0.25 - 0.1 * c) for c in range(6)])
-    table = plots.load(str(path))
-    assert plots.balance_code(table["code"], table["v(nd)"]) == 2
-
-
-def test_balance_from_a_small_table_rising(tmp_path):
-    path = tmp_path / "trim_cal.dat"
-    write_table(path, "code v(nd)", [(c, -0.25 + 0.1 * c) for c in range(6)])
-    table = plots.load(str(path))
-    assert plots.balance_code(table["code"], table["v(nd)"]) == 5
+def test_read_trim_known(tmp_path):
+    codes = list(range(0, 64, 2)) + [63]
+    write_table(tmp_path / "trim.dat", "code v(vout) v(nd)", [(c, 0.98 + 6.5e-4 * c, 0.4) for c in codes])
+    (tmp_path / "trim_cal.txt").write_text("cal_code 27\n")
+    code, vout, balance = plots.read_trim(str(tmp_path))
+    assert balance == 27 and code[-1] == 63 and vout[1] == pytest.approx(0.9813)
 
 
-def test_balance_takes_the_highest_code_above_not_the_first_crossing():
-    assert plots.balance_code(np.arange(5), [0.2, -0.1, 0.1, -0.2, -0.3]) == 2
-
-
-def test_balance_is_zero_with_nd_never_above():
-    assert plots.balance_code(np.arange(4), [-0.1, -0.2, -0.3, -0.4]) == 0
-
-
-def test_read_trim_needs_every_code(tmp_path):
+def test_read_trim_needs_every_code_run(tmp_path):
     write_table(tmp_path / "trim.dat", "code v(vout) v(nd)",
-                [(c, 0.98 + 6.5e-4 * c, 0.4) for c in range(63)])
-    write_table(tmp_path / "trim_cal.dat", "code v(nd)", [(c, 0.5 - 0.02 * c) for c in range(64)])
+                [(c, 0.98 + 6.5e-4 * c, 0.4) for c in range(0, 62, 2)])
+    (tmp_path / "trim_cal.txt").write_text("cal_code 27\n")
+    with pytest.raises(plots.MeasureError):
+        plots.read_trim(str(tmp_path))
+
+
+def test_read_trim_without_the_search_fails(tmp_path):
+    codes = list(range(0, 64, 2)) + [63]
+    write_table(tmp_path / "trim.dat", "code v(vout) v(nd)", [(c, 0.98 + 6.5e-4 * c, 0.4) for c in codes])
     with pytest.raises(plots.MeasureError):
         plots.read_trim(str(tmp_path))
 

@@ -43,13 +43,6 @@ def spread(values):
     return statistics.fmean(values), 3 * statistics.stdev(values)
 
 
-def balance_code(code, offset):
-    """The code at which the calibration ends: the search keeps a trial bit while nd is above VREF,
-    so it stops at the highest code with nd above VREF, and at 0 if there is none."""
-    above = np.nonzero(np.asarray(offset) > 0)[0]
-    return int(code[above[-1]]) if above.size else 0
-
-
 def loop_gain(path):
     """Frequency and loop gain of a loop bench file, with the negative feedback taken out."""
     table = load(path)
@@ -460,17 +453,16 @@ def plot_brownout(spec, png):
 
 
 def read_trim(run):
+    """VOUT at the codes that the trim deck runs, and the code its calibration search ended on."""
     path = os.path.join(run, "trim.dat")
     table = load(path)
     code = column(table, "code", path)
     vout = column(table, "v(vout)", path)
-    cal_path = os.path.join(run, "trim_cal.dat")
-    cal = load(cal_path)
-    cal_code = column(cal, "code", cal_path)
-    for name, codes in ((path, code), (cal_path, cal_code)):
-        if codes.size != 64 or np.any(codes != np.arange(64)):
-            raise MeasureError(f"{name}: codes 0..63 expected in order")
-    return code, vout, balance_code(cal_code, column(cal, "v(nd)", cal_path))
+    expected = list(range(0, 64, 2)) + [63]
+    if code.size != len(expected) or np.any(code != expected):
+        raise MeasureError(f"{path}: codes 0, 2, ..., 62, 63 expected in order")
+    cal = stimulus_times(run, "trim_cal.txt", ["cal_code"])
+    return code, vout, int(cal["cal_code"])
 
 
 def plot_trim(spec, png):
@@ -484,7 +476,7 @@ def plot_trim(spec, png):
         colour = COLOURS[corner]
         ax.plot(code, vout, ".-", color=colour, lw=0.8, ms=3,
                 label=f"{text}: balances at code {balance}")
-        ax.plot(balance, vout[balance], "o", color=colour, mfc="none", ms=9, mew=1.5)
+        ax.plot(balance, np.interp(balance, code, vout), "o", color=colour, mfc="none", ms=9, mew=1.5)
     ax.axhline(VOUT_NOM, color="0.5", lw=0.7, ls=":")
     ax.set_xlabel("trim code")
     ax.set_ylabel("VOUT (V)")

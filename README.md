@@ -71,45 +71,59 @@ figures beside the schematic ones.
 |---|---|---|---|---|---|---|---|
 | function_tt | ≥ 0.985 and ≤ 1.015 V | 1.001 | — | — | — | configured | met |
 | function | ≥ 0.985 and ≤ 1.015 V | 1.001 | 1.001 | 1.003 | — | configured | met |
-| vout_trimmed | ≥ -15 and ≤ 15 mV | 0.698 … 4.846 | 0.8189 … 5.66 | -0.7756 … 3.707 | — | configured | met |
-| vout_trimmed_mc | ≥ -15 and ≤ 15 mV | — | — | — | -2.311 … 6.54 | configured | met |
-| vout_hold | ≥ -15 and ≤ 15 mV | -0.2917 … 1.35 | -0.4071 … 1.898 | -0.7749 … 3.278 | — | configured | met |
-| vout_hold_mc | ≥ -15 and ≤ 15 mV | — | — | — | -2.722 … 2.952 | configured | met |
-| offset_untrimmed | reported mV (stretch) | — | — | — | -6.371 … 6.16 | configured | stretch, gates nothing |
-| offset_trimmed | reported mV (stretch) | — | — | — | -2.923 … 3.776 | configured | stretch, gates nothing |
+| vout_trimmed | ≥ -15 and ≤ 15 mV | 0.6982 … 4.96 | 0.819 … 5.775 | -0.7754 … 3.928 | — | configured | met |
+| vout_trimmed_mc | ≥ -15 and ≤ 15 mV | — | — | — | -1.577 … 6.943 | configured | met |
+| vout_hold | ≥ -15 and ≤ 15 mV | -0.2917 … 1.351 | -0.4067 … 1.898 | -0.7747 … 3.279 | — | configured | met |
+| vout_hold_mc | ≥ -15 and ≤ 15 mV | — | — | — | -1.985 … 3.458 | configured | met |
+| offset_untrimmed | reported mV (stretch) | — | — | — | -5.769 … 7.278 | configured | stretch, gates nothing |
+| offset_trimmed | reported mV (stretch) | — | — | — | -2.519 … 3.735 | configured | stretch, gates nothing |
 | trim_lsb | ≤ 1.0 mV | 0.6557 | 0.5471 | 0.8667 | — | configured | met |
-| load_regulation | ≤ 5 mV | 0.57 | 0.51 | 2.761 | — | configured | met |
-| quiescent_current | ≤ 12 uA | 5.985 | — | — | — | configured | met |
-| phase_margin | ≥ 45 deg | 63.24 … 85 | 66.27 … 89.59 | 70.96 … 79.52 | — | configured | met |
-| phase_margin_stretch | ≥ 60 deg (stretch) | 63.24 … 85 | 66.27 … 89.59 | 70.96 … 79.52 | — | configured | stretch, gates nothing |
-| undershoot | ≤ 200 mV | 142.4 | 125.5 | 172.5 | — | configured | met |
-| undershoot_stretch | ≤ 80 mV (stretch) | 142.4 | 125.5 | 172.5 | — | configured | stretch, gates nothing |
+| load_regulation | ≤ 5 mV | 0.57 | 0.5 | 2.763 | — | configured | met |
+| quiescent_current | ≤ 12 uA | 6.096 | — | — | — | configured | met |
+| phase_margin | ≥ 45 deg | 63.23 … 84.99 | 66.25 … 89.58 | 70.96 … 79.51 | — | configured | met |
+| phase_margin_stretch | ≥ 60 deg (stretch) | 63.23 … 84.99 | 66.25 … 89.58 | 70.96 … 79.51 | — | configured | stretch, gates nothing |
+| undershoot | ≤ 200 mV | 142.4 | 125.6 | 172.6 | — | configured | met |
+| undershoot_stretch | ≤ 80 mV (stretch) | 142.4 | 125.6 | 172.6 | — | configured | stretch, gates nothing |
 | psrr | ≥ 36 dB | 39.09 | 37.42 | 40.01 | — | configured | met |
-| calibration_time_power_up | ≤ 100 us | 56.34 | 63.11 | 55.82 | — | configured | met |
-| calibration_time_enable | ≤ 100 us | 57.51 | 64.11 | 57.51 | — | configured | met |
+| calibration_time_power_up | ≤ 100 us | 58.34 | 71.16 | 57.82 | — | configured | met |
+| calibration_time_enable | ≤ 100 us | 57.51 | 68.16 | 57.51 | — | configured | met |
 | bias_startup | ≤ 20 us | 0 … 8.412 | 0 … 9.36 | 0 … 7.503 | — | configured | met |
-| model_agreement | ≥ -3 and ≤ 3 mV | -0.0129 … -0.0124 | -0.5981 … -0.5567 | 0.8513 … 0.8514 | — | configured | met |
+| model_agreement | ≥ -3 and ≤ 3 mV | -0.0131 … -0.0124 | -0.5549 … 3.331 | 0.8499 … 0.8511 | — | configured | not met or not run |
 | logic_bench | ≤ 0 | 0 | — | — | — | configured | met |
 | logic_reset | ≤ 0 | 0 | — | — | — | configured | met |
 | flow_route | ≤ 0 | 0 | — | — | — | configured | met |
-| flow_setup | ≥ 0 ns | 9.374 … 9.743 | — | — | — | configured | met |
-| flow_hold | ≥ 0 ns | 0.116 … 0.3491 | — | — | — | configured | met |
-| calibration_point | ≥ -1 and ≤ 1 | 1 | 0 | 5 | — | configured | not met, in signoff/pending |
-| hold_at_range_edge | ≥ -15 and ≤ 15 mV | -4.669 … 5.13 | -5.573 … 5.12 | -1.995 … 8.4 | — | configured | met |
-| line_peak | ≥ -80 and ≤ 80 mV | -51.64 … 57.56 | -51.34 … 54.34 | -57.38 … 60.02 | — | configured | met |
-| line_settling | ≤ 15 us | 1.998 … 9.023 | 0 … 10.58 | 2.129 … 7.684 | — | configured | met |
+| flow_setup | ≥ 0 ns | 9.195 … 9.669 | — | — | — | configured | met |
+| flow_hold | ≥ 0 ns | 0.1031 … 0.315 | — | — | — | configured | met |
+| flow_gl_netlist | ≤ 0 | 0 | — | — | — | configured | met |
+| calibration_point | ≥ -1 and ≤ 1 | 1 | 1 | 5 | — | configured | not met, in signoff/pending |
+| hold_at_range_edge | ≥ -15 and ≤ 15 mV | -5.474 … 5.13 | -5.573 … 5 | -1.996 … 8.4 | — | configured | met |
+| line_peak | ≥ -80 and ≤ 80 mV | -51.57 … 57.71 | -51.24 … 55.12 | -57.31 … 60.67 | — | configured | met |
+| line_settling | ≤ 15 us | 1.997 … 9.033 | 0 … 10.6 | 2.133 … 7.694 | — | configured | met |
 | line_reversals | ≤ 4 | 1 … 3 | 0 … 2 | 1 … 3 | — | configured | met |
-| release_overshoot | ≤ 150 mV | 119.6 | 123.4 | 127.5 | — | configured | met |
-| release_recovery | ≤ 8 us | 4.031 | 4.564 | 3.895 | — | configured | met |
-| reenable_time | ≤ 100 us | 57.41 … 57.91 | 60.44 … 64.5 | 57.41 … 57.91 | — | configured | met |
+| release_overshoot | ≤ 150 mV | 121 | 124.7 | 128.6 | — | configured | met |
+| release_recovery | ≤ 8 us | 4.06 | 4.596 | 3.917 | — | configured | met |
+| reenable_time | ≤ 100 us | 57.41 … 57.91 | 60.54 … 64.56 | 57.41 … 57.91 | — | configured | met |
 | latch_decisions | ≤ 0 | 0 | 0 | 0 | — | configured | met |
 | latch_offset | ≥ -3 and ≤ 3 mV | 0.1697 | 0.1306 | 0.01343 | — | configured | met |
 | latch_decision_time | ≤ 100 ns | 13.56 | 21.71 | 9.143 | — | configured | met |
-| vin_good_trip | ≥ 1.07 and ≤ 1.13 V | 1.099 | 1.1 | 1.099 | — | configured | met |
-| vin_good_hysteresis | ≥ 10 and ≤ 50 mV | 23.79 | 24.1 | 22.92 | — | configured | met |
+| vin_good_trip | ≥ 1.07 and ≤ 1.13 V | 1.104 | 1.104 | 1.102 | — | configured | met |
+| vin_good_hysteresis | ≥ 10 and ≤ 50 mV | 18.77 | 19.11 | 17.96 | — | configured | met |
 | calibration_switch_drop | ≤ 50 mV | 23.79 | 25.4 | 22.16 | — | configured | met |
 | calibration_switch_leakage | ≤ 1 nA | 0.002795 … 0.01196 | 0.0005209 … 0.00222 | 0.08929 … 0.3 | — | configured | met |
-| quiescent_by_block | reported uA (stretch) | 5.982 | 4.565 | 8.783 | — | configured | stretch, gates nothing |
+| quiescent_by_block | reported uA (stretch) | 6.093 | 4.648 | 8.973 | — | configured | stretch, gates nothing |
+| brownout_trip | ≥ 1.05 and ≤ 1.12 V | 1.085 | 1.085 | 1.084 | — | configured | met |
+| brownout_detect_us | ≥ 0 and ≤ 5 us | 2.746 … 3.103 | 2.604 … 3.564 | 2.045 … 2.763 | — | configured | met |
+| brownout_recovery_us | ≤ 100 us | 57.01 … 59.43 | 57.51 … 65.06 | 57.01 … 57.21 | — | configured | met |
+| brownout_vout_min | ≥ 0.97 V | 0.9996 … 0.9996 | 0.9893 … 1 | 0.999 … 1.002 | — | configured | met |
+| brownout_false_trips | ≤ 0 | 0 | 0 | 0 | — | configured | met |
+| calibration_dip_code | ≥ -1 and ≤ 1 | 0 | 0 | 0 | — | configured | met |
+| calibration_dip_recovery | ≤ 100 us | 57.5 … 57.5 | 64.15 … 64.65 | 56.5 … 56.5 | — | configured | met |
+| por_trip | ≥ 0.6 and ≤ 1.0 V | 0.8059 | 0.4325 | 0.6761 | — | configured | not met, in signoff/pending |
+| por_detect_us | ≥ -5 and ≤ 1 us | 25.11 | 28.27 | 24.59 | — | configured | not met, in signoff/pending |
+| por_release_us | ≥ 1 and ≤ 5 us | 4.078 | 9.866 | -4.542 | — | configured | not met, in signoff/pending |
+| por_current | ≤ 20 nA | 19.89 | — | — | — | configured | met |
+| por_fast_power_up | ≥ 1.0 V | 1.2 | 1.15 | 1.3 | — | configured | met |
+| quiescent_goal | ≤ 6.3 uA (stretch) | 6.096 | — | — | — | configured | stretch, gates nothing |
 <!-- /results -->
 
 Rows not met are in `signoff/pending` with their reasons. The datasheet (doc/datasheet.md) gives

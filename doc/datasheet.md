@@ -105,38 +105,51 @@ calibration_point on are limits of the project's own (their reasons follow).
 |---|---|---|---|---|---|---|
 | function_tt: VOUT at no load, after EN rises with VIN steady and the calibration ends | ≥ 0.985 and ≤ 1.015 | 1.001 | 1.001 | 1.001 | V | transistors, extracted |
 | function: VOUT at no load, after EN rises with VIN steady and the calibration ends | ≥ 0.985 and ≤ 1.015 | 1.001 | 1.001 | 1.003 | V | transistors, extracted |
-| vout_trimmed: VOUT - 1.000 V after calibration, printed at no load and at 2 mA | ≥ -15 and ≤ 15 | -0.7756 | 0.698 … 4.846 | 5.66 | mV | transistors, extracted |
-| vout_hold: code found at 0 C held at 85 C, and code found at 85 C held at 0 C; VOUT - 1.000 V at VIN 1.15 and 1.30 V, no load and 2 mA | ≥ -15 and ≤ 15 | -0.7749 | -0.2917 … 1.35 | 3.278 | mV | transistors, extracted |
+| vout_trimmed: VOUT - 1.000 V after calibration, printed at no load and at 2 mA | ≥ -15 and ≤ 15 | -0.7754 | 0.6982 … 4.96 | 5.775 | mV | transistors, extracted |
+| vout_hold: code found at 0 C held at 85 C, and code found at 85 C held at 0 C; VOUT - 1.000 V at VIN 1.15 and 1.30 V, no load and 2 mA | ≥ -15 and ≤ 15 | -0.7747 | -0.2917 … 1.351 | 3.279 | mV | transistors, extracted |
 | trim_lsb: VOUT span over the whole trim range divided by the number of code steps | ≤ 1.0 | 0.5471 | 0.6557 | 0.8667 | mV | transistors, extracted |
-| load_regulation: \|VOUT(0 mA) - VOUT(2 mA)\| | ≤ 5 | 0.51 | 0.57 | 2.761 | mV | transistors, extracted |
-| quiescent_current: VIN current less load current at no load after calibration, averaged in a transient | ≤ 12 | 5.985 | 5.985 | 5.985 | uA | transistors, extracted |
-| phase_margin: loop phase margin, printed for loads 0, 10 uA, 100 uA, 500 uA, 1 mA and 2 mA | ≥ 45 | 63.24 | 63.24 … 85 | 89.59 | deg | transistors, extracted |
-| undershoot: VOUT drop for a 10 uA to 2 mA load step with a 1 us edge | ≤ 200 | 125.5 | 142.4 | 172.5 | mV | transistors, extracted |
+| load_regulation: \|VOUT(0 mA) - VOUT(2 mA)\| | ≤ 5 | 0.5 | 0.57 | 2.763 | mV | transistors, extracted |
+| quiescent_current: VIN current less load current at no load after calibration, averaged in a transient | ≤ 12 | 6.096 | 6.096 | 6.096 | uA | transistors, extracted |
+| phase_margin: loop phase margin, printed for loads 0, 10 uA, 100 uA, 500 uA, 1 mA and 2 mA | ≥ 45 | 63.23 | 63.23 … 84.99 | 89.58 | deg | transistors, extracted |
+| undershoot: VOUT drop for a 10 uA to 2 mA load step with a 1 us edge | ≤ 200 | 125.6 | 142.4 | 172.6 | mV | transistors, extracted |
 | psrr: supply rejection at 1 kHz with a 2 mA load | ≥ 36 | 37.42 | 39.09 | 40.01 | dB | transistors, extracted |
-| calibration_time_power_up: EN high, VIN ramps from 0 in 20 us: time from VIN reaching 1.15 V until the calibration has ended and VOUT stays within 1.000 V +-15 mV | ≤ 100 | 55.82 | 56.34 | 63.11 | us | transistors, extracted |
-| calibration_time_enable: VIN steady: time from EN rising until the calibration has ended and VOUT stays within 1.000 V +-15 mV | ≤ 100 | 57.51 | 57.51 | 64.11 | us | transistors, extracted |
+| calibration_time_power_up: EN high, VIN ramps from 0 in 20 us: time from VIN reaching 1.15 V until the calibration has ended and VOUT stays within 1.000 V +-15 mV | ≤ 100 | 57.82 | 58.34 | 71.16 | us | transistors, extracted |
+| calibration_time_enable: VIN steady: time from EN rising until the calibration has ended and VOUT stays within 1.000 V +-15 mV | ≤ 100 | 57.51 | 57.51 | 68.16 | us | transistors, extracted |
 | bias_startup: the self-biased reference reaches 90% of its final current: printed after a 20 us VIN ramp, a 1 ms VIN ramp (both from VIN reaching 1.15 V) and EN rising with VIN steady | ≤ 20 | 0 | 0 … 8.412 | 9.36 | us | transistors, extracted |
-| model_agreement: post-calibration VOUT of the real-number model less that of the transistors, at no load and 2 mA, with the model's parameters from block simulations at the same corner | ≥ -3 and ≤ 3 | -0.5981 | -0.0129 … -0.0124 | 0.8514 | mV | model against transistors (every block extracted) |
+| model_agreement: post-calibration VOUT of the real-number model less that of the transistors, at no load and 2 mA, with the model's parameters from block simulations at the same corner | ≥ -3 and ≤ 3 | -0.5549 | -0.0131 … -0.0124 | 3.331 | mV | model against transistors (every block extracted) |
 | logic_bench: failed checks of the self-checking bench around the real-number model | ≤ 0 | 0 | 0 | 0 |  | RTL and model, Icarus |
 | logic_reset: outputs that are unknown after reset, in Icarus | ≤ 0 | 0 | 0 | 0 |  | RTL, Icarus |
 | flow_route: violations left after detailed routing in the sg13g2_stdcell flow | ≤ 0 | 0 | 0 | 0 |  | stock flow |
-| flow_setup: worst setup slack at the slow and at the fast corner, with a 5% derate, printed for each | ≥ 0 | 9.374 | 9.374 … 9.743 | 9.743 | ns | stock flow, slow and fast |
-| flow_hold: worst hold slack at the slow and at the fast corner, with a 5% derate, printed for each | ≥ 0 | 0.116 | 0.116 … 0.3491 | 0.3491 | ns | stock flow, slow and fast |
-| calibration_point: code at which the calibration balances (nd against VREF, codes forced) less the code at which the closed loop is nearest 1.000 V, no load | ≥ -1 and ≤ 1 | 0 | 1 | 5 |  | transistors, extracted |
-| hold_at_range_edge: code found near an end of the trim range (input offset +-7 mV) at 0 C held at 85 C and the reverse, no load | ≥ -15 and ≤ 15 | -5.573 | -4.669 … 5.13 | 8.4 | mV | transistors, extracted |
-| line_peak: VOUT excursion for VIN steps vdd -> 1.15 -> 1.30 -> 1.15 V in 2 us, at no load and 2 mA | ≥ -80 and ≤ 80 | -57.38 | -51.64 … 57.56 | 60.02 | mV | transistors, extracted |
-| line_settling: time from each VIN step until VOUT stays inside 1.000 V +-15 mV | ≤ 15 | 0 | 1.998 … 9.023 | 10.58 | us | transistors, extracted |
+| flow_setup: worst setup slack at the slow and at the fast corner, with a 5% derate, printed for each | ≥ 0 | 9.195 | 9.195 … 9.669 | 9.669 | ns | stock flow, slow and fast |
+| flow_hold: worst hold slack at the slow and at the fast corner, with a 5% derate, printed for each | ≥ 0 | 0.1031 | 0.1031 … 0.315 | 0.315 | ns | stock flow, slow and fast |
+| flow_gl_netlist: ip/sar_gl.spice differs from the netlist tools/gl_spice.py makes of this run's 6_final.v (make gl renews it) | ≤ 0 | 0 | 0 | 0 |  | transistors, extracted |
+| calibration_point: code at which the calibration balances (nd against VREF, codes forced) less the code at which the closed loop is nearest 1.000 V, no load | ≥ -1 and ≤ 1 | 1 | 1 | 5 |  | transistors, extracted |
+| hold_at_range_edge: code found near an end of the trim range (input offset +-7 mV) at 0 C held at 85 C and the reverse, no load | ≥ -15 and ≤ 15 | -5.573 | -5.474 … 5.13 | 8.4 | mV | transistors, extracted |
+| line_peak: VOUT excursion for VIN steps vdd -> 1.15 -> 1.30 -> 1.15 V in 2 us, at no load and 2 mA | ≥ -80 and ≤ 80 | -57.31 | -51.57 … 57.71 | 60.67 | mV | transistors, extracted |
+| line_settling: time from each VIN step until VOUT stays inside 1.000 V +-15 mV | ≤ 15 | 0 | 1.997 … 9.033 | 10.6 | us | transistors, extracted |
 | line_reversals: turns of VOUT by more than 5 mV within 10 us of each VIN step, no load and 2 mA: a damped response turns two or three times, the pull-up's burst of R22 eight or more | ≤ 4 | 0 | 1 … 3 | 3 |  | transistors, extracted |
-| release_overshoot: VOUT rise for a 2 mA to 10 uA step with a 1 us edge | ≤ 150 | 119.6 | 119.6 | 127.5 | mV | transistors, extracted |
-| release_recovery: time from the 2 mA to 10 uA step until VOUT stays inside 1.000 V +-15 mV | ≤ 8 | 3.895 | 4.031 | 4.564 | us | transistors, extracted |
-| reenable_time: after an EN-low pulse in SEARCH (0.5 us) and in RUN (10 us): time from EN rising until RDY is high and VOUT stays inside the band | ≤ 100 | 57.41 | 57.41 … 57.91 | 64.5 | us | transistors, extracted |
+| release_overshoot: VOUT rise for a 2 mA to 10 uA step with a 1 us edge | ≤ 150 | 121 | 121 | 128.6 | mV | transistors, extracted |
+| release_recovery: time from the 2 mA to 10 uA step until VOUT stays inside 1.000 V +-15 mV | ≤ 8 | 3.917 | 4.06 | 4.596 | us | transistors, extracted |
+| reenable_time: after an EN-low pulse in SEARCH (0.5 us) and in RUN (10 us): time from EN rising until RDY is high and VOUT stays inside the band | ≤ 100 | 57.41 | 57.41 … 57.91 | 64.56 | us | transistors, extracted |
 | latch_decisions: wrong decisions in four strobes at +-1 mV about the latch offset | ≤ 0 | 0 | 0 | 0 |  | transistors, extracted |
 | latch_offset: latch input offset at a 0.5 V common mode (nd against VREF) | ≥ -3 and ≤ 3 | 0.01343 | 0.1697 | 0.1697 | mV | transistors, extracted |
 | latch_decision_time: strobe to decision with 1 mV of overdrive | ≤ 100 | 9.143 | 13.56 | 21.71 | ns | transistors, extracted |
-| vin_good_trip: rising VIN at which vok goes high: below the lowest 1.15 V with margin | ≥ 1.07 and ≤ 1.13 | 1.099 | 1.099 | 1.1 | V | transistors, extracted |
-| vin_good_hysteresis: rising less falling trip | ≥ 10 and ≤ 50 | 22.92 | 23.79 | 24.1 | mV | transistors, extracted |
+| vin_good_trip: rising VIN at which vok goes high: below the lowest 1.15 V with margin | ≥ 1.07 and ≤ 1.13 | 1.102 | 1.104 | 1.104 | V | transistors, extracted |
+| vin_good_hysteresis: rising less falling trip | ≥ 10 and ≤ 50 | 17.96 | 18.77 | 19.11 | mV | transistors, extracted |
 | calibration_switch_drop: VIN - ng with the pass gate held by the calibration switch against a 50 uA sink | ≤ 50 | 22.16 | 23.79 | 25.4 | mV | transistors, extracted |
 | calibration_switch_leakage: leakage of the open switches into ng | ≤ 1 | 0.0005209 | 0.002795 … 0.01196 | 0.3 | nA | transistors, extracted |
+| brownout_trip: falling VIN at which vok goes low: the brown-out trip | ≥ 1.05 and ≤ 1.12 | 1.084 | 1.085 | 1.085 | V | transistors, extracted |
+| brownout_detect_us: VIN falling at 0.1 V/us through 1.12 V (the top of the trip's window) to BO high, for dips to 1.06, 0.5 and 0 V | ≥ 0 and ≤ 5 | 2.045 | 2.746 … 3.103 | 3.564 | us | transistors, extracted |
+| brownout_recovery_us: VIN back above 1.15 V after each dip until RDY is high and VOUT inside 1.000 V +-15 mV for good; the 0 V dip starts the logic from a scrambled state | ≤ 100 | 57.01 | 57.01 … 59.43 | 65.06 | us | transistors, extracted |
+| brownout_vout_min: lowest VOUT from VIN's return above 1.15 V until RDY, after the dip to 1.06 V for 10 us: the re-arm keeps the pass on | ≥ 0.97 | 0.9893 | 0.9996 … 0.9996 | 1.002 | V | transistors, extracted |
+| brownout_false_trips: BO rises, RDY falls and code changes over VIN steps of 150 mV inside 1.15..1.30 V in 2 us and in 0.2 us | ≤ 0 | 0 | 0 | 0 |  | transistors, extracted |
+| calibration_dip_code: code after a VIN dip to 0.8 V for 5 us over the first strobe, and in RELEASE, less the code of the undisturbed start | ≥ -1 and ≤ 1 | 0 | 0 | 0 |  | transistors, extracted |
+| calibration_dip_recovery: VIN back above 1.15 V after a dip inside the calibration until RDY is high and VOUT inside the band for good | ≤ 100 | 56.5 | 57.5 … 57.5 | 64.65 | us | transistors, extracted |
+| por_trip: rising VIN at which the power-on reset releases pok, on a 1 mV/us ramp from 0.5 V: under the 1.05 V brown-out trip, above the standard cells' retention | ≥ 0.6 and ≤ 1.0 | 0.4325 | 0.8059 | 0.8059 | V | transistors, extracted |
+| por_detect_us: VIN falling at 0.1 V/us through the power-on reset's falling trip (from its slow ramp) to pok low; negative where pok falls before VIN reaches that trip | ≥ -5 and ≤ 1 | 24.59 | 25.11 | 28.27 | us | transistors, extracted |
+| por_release_us: VIN rising at 0.1 V/us through the power-on reset's rising trip to pok high: the flops see a held reset once VIN is up | ≥ 1 and ≤ 5 | -4.542 | 4.078 | 9.866 | us | transistors, extracted |
+| por_current: VIN current of the power-on reset at the corner's VIN | ≤ 20 | 19.89 | 19.89 | 19.89 | nA | transistors, extracted |
+| por_fast_power_up: pok after VIN rises from 0 in 1 us: the reset releases on a fast ramp too | ≥ 1.0 | 1.15 | 1.2 | 1.3 | V | transistors, extracted |
 <!-- /characteristics -->
 
 ## Trimmed and untrimmed VOUT spread
@@ -178,6 +191,13 @@ more than 5 mV within 10 µs of a step at any corner, against 9 to 11 when the p
 switched fully on, design notes, R22).
 
 ![Start-up with EN high and a VIN ramp, then EN-low pulses](startup.png)
+
+![VIN steps and dips to 1.06, 0.5 and 0 V at 2 mA](brownout.png)
+
+The in-range steps leave BO low and RDY high. The dip to 1.06 V raises BO and drops RDY while
+VOUT keeps its level, and the re-arm ends with RDY high and BO low about 57 µs after VIN is back.
+The dips to 0.5 and 0 V take VIN below the power-on reset's trip: the logic starts afresh, the
+pass is held off during the search, and VOUT returns with RDY.
 
 ![VOUT against trim code](trim.png)
 

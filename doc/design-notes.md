@@ -370,6 +370,17 @@ but at ss_cold Mx turns on too late (24 us), and the tt current rose to 20.6 nA;
 signoff/pending. A capacitor from g to VIN (tried, 7 and 10 um MIM) sped the fall at tt and ff_hot
 but moved the tt rising trip down to 0.55 to 0.60 V and did not help ss_cold.
 
+**The VIN-good divider on in RUN slowed every operating point.** With vgood powered in RUN, each
+operating point of the analog top failed direct iteration and went through gmin stepping (about
+3 s at tt), and at ss_cold the dc, loop and model decks settled on a point 14 mV (no load) or
+3.4 mV (2 mA) off the level that the transients reach, which broke load regulation and the
+model's agreement there. Those decks now have the whole-circuit decks' 1 Tohm node shunt and go
+straight to gmin stepping (noopiter), which gave the earlier figures back. The trim bench's 128
+points took 9 minutes at tt; it now runs every second code and 63 in RUN, interpolates the best
+code between them, and runs the calibration's own search (6 points), with the same figures at the
+three corners. noopiter and the node shunt each left one stray point in the trim sweep, so the
+trim bench has neither.
+
 **The logic's own current takes a gate-level run.** The flow's netlist on the kit's transistor
 cells needs trtol 1 and a 1 ns step ceiling at every clock edge, or ngspice stops; at 1 MHz the
 58 clocks into RUN had not ended after 30 minutes at tt. The logic_iq bench clocks it at 20 MHz
