@@ -316,8 +316,9 @@ is forced on either side. Figures from the model bench of the same CI run, every
 - The power-on reset as drawn misses its own rows for detection (24 µs at ss_cold), trip (0.44 V
   at ss_cold), release (17 µs at ss_cold) and current (20.6 nA at tt against 20); they are in
   signoff/pending. The whole-circuit dips still end in a fresh calibration within 93 µs, because
-  the reset holds the logic while VIN climbs back, but a slow VIN fall to between about 0.1 and
-  0.6 V at ss_cold may not reset the logic before VIN returns.
+  the reset holds the logic while VIN climbs back. At ss_cold the drawn reset falls only below
+  about 0.48 V on a slow fall, and 24 µs after its trip on a fall at 0.1 V/µs, so a short dip
+  there can return before the logic has been reset.
 - Loads above 2 mA, VIN outside 1.15 to 1.30 V and temperatures outside 0 to 85 °C.
 - Records too long for CI (the search across the whole trim range, VOUT at every code) use the
   model: `make model-records`, doc/model-records.md.
