@@ -1,8 +1,4 @@
-* soktrimldo: the IP. The analog top (ldo) and the calibration logic (sar_logic, the SystemVerilog
-* state machine through d_cosim, behind kit standard cells). Wiring only.
-* Pins: VIN VSS supply (1.15..1.30 V); VOUT 1.000 V, 0..2 mA; VREF 0.5 V (gates only);
-* CLK 1 MHz calibration clock; EN enable; BYP test (trim at mid-scale while high); RDY loop closed;
-* BO brown-out (high from a VIN dip until the recalibration after it ends).
+* soktrimldo: the IP, wiring only: the analog top (ldo) and the calibration logic (sar_logic)
 * The logic's bench-only inputs (scrambled start, force) are tied to VSS here; the code
 * read-back c5..c0 is left for benches to probe as xdut.c5 ... xdut.c0.
 .subckt soktrimldo VIN VSS VOUT VREF CLK EN BYP RDY BO
