@@ -14,11 +14,12 @@ XPf inn cal  fb   VIN sg13_lv_pmos w=1u   l=0.13u
 
 * NG PULL-UP, CALIBRATION
 * T-switch: two series PMOS on one gate, the middle node pulled to VSS while off, so the device on
-* ng sees only junction leakage. On while pub = 0: in a first calibration only. A re-arm after a
-* brown-out searches with this switch off, so the pass gate keeps its level and VOUT stays up. 20 um / 0.13 um in series with 20 um / 0.5 um:
-* about 600 ohm at ss_cold (hand estimate). In calibration the second stage's sink is parted from
-* ng (ea's gate on nd), so this branch holds ng against the class-AB pull-up and leakage only; the
-* calsw bench checks its drop against a 50 uA sink.
+* ng sees only junction leakage. On while pub = 0, in a first calibration only: a re-arm after a
+* brown-out searches with this switch off, so the pass gate keeps its level and VOUT stays up.
+* 20 um / 0.13 um in series with 20 um / 0.5 um: about 600 ohm at ss_cold (hand estimate). In
+* calibration the second stage's sink is parted from ng (ea's gate on nd), so this branch holds ng
+* against the class-AB pull-up and leakage only; the calsw bench checks its drop against a 50 uA
+* sink.
 * The device on ng is 0.5 um long: with the loop running at no load ng rests only 0.08-0.12 V
 * below VIN at ff_hot, where the first cut's 0.13 um device (Vsg -0.08 V, not <= -0.3 V) leaked
 * 13 nA from ng, exponentially in ng: a conductance that took most of the second stage's gain at

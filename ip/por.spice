@@ -19,13 +19,14 @@ XI1n  gb  g   VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * RELEASE DELAY
 XMc   d   s   VIN VIN sg13_lv_pmos w=0.15u l=40u
 XMdd  d   gb  VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XCd   VSS d   VSS VSS sg13_lv_nmos w=1u l=1u        ; gate capacitor, about 2 us at tt
+XCd   VSS d   VSS VSS sg13_lv_nmos w=1u l=1u        ; gate capacitor: release 4.4 us at tt as drawn
 
 * FAST FALL
 * A fall of VIN at 0.1 V/us outruns the nA sink on g, so a second path acts on d directly: R holds
 * the recent VIN on a gate capacitor, and Mx turns on once VIN has fallen about 0.5 V below it,
-* which pulls x up and d down within a few hundred ns. Mr and Mx sit in a well on R, so R does not
-* discharge into VIN; a step inside 1.15..1.30 V leaves Mx below its threshold.
+* which pulls x up and d down. As drawn, pok falls 1.8 us (tt) and 0.1 us (ff_hot) after VIN
+* crosses the trip at 0.1 V/us; at ss_cold Mx turns on too late (24 us). Mr and Mx sit in a well on
+* R, so R does not discharge into VIN; a step inside 1.15..1.30 V leaves Mx below its threshold.
 XMr   R   R   VIN R   sg13_lv_pmos w=0.15u l=0.13u
 XCr   VSS R   VSS VSS sg13_lv_nmos w=2u l=2u         ; reservoir, about 30 fF
 XMx   x   VIN R   R   sg13_lv_pmos w=0.15u l=1u
