@@ -1,6 +1,7 @@
 import csv
 import json
 import os
+import re
 import sys
 import tomllib
 
@@ -24,6 +25,11 @@ def spec_rows():
 # signoff's name for a run's netlists (values.csv, column netlist) in the datasheet's words: both
 # configurations name the extracted netlists (extracted = ...), so "configured" means extracted here
 NETLIST_WORDS = {"configured": "extracted", "extracted": "extracted", "schematic": "schematic"}
+
+
+# a row whose about text fixes one VIN ("at VIN 1.15 V") carries it into the README's limit cell,
+# which has no room for the about text
+ONE_VIN = re.compile(r"\bat VIN [0-9.]+ V\b")
 
 
 def pending_keys(path="signoff/pending"):
@@ -55,6 +61,9 @@ def table(values_csv):
         if "max" in r:
             lim.append(f"≤ {r['max']}")
         limit = (" and ".join(lim) or "reported") + f" {r.get('unit', '')}"
+        vin = ONE_VIN.search(r.get("about", ""))
+        if vin:
+            limit = limit.strip() + " " + vin.group(0)
         if r.get("stretch"):
             limit += " (stretch)"
         cells = []

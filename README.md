@@ -102,8 +102,8 @@ reset's rows. doc/extraction.md sets the extracted figures beside the schematic 
 | line_peak | ≥ -80 and ≤ 80 mV | -51.57 … 57.71 | -51.24 … 55.12 | -57.31 … 60.67 | — | configured | met |
 | line_settling | ≤ 15 us | 1.997 … 9.033 | 0 … 10.6 | 2.133 … 7.694 | — | configured | met |
 | line_reversals | ≤ 4 | 1 … 3 | 0 … 2 | 1 … 3 | — | configured | met |
-| release_overshoot | ≤ 150 mV | 121 | 124.7 | 128.6 | — | configured | met |
-| release_recovery | ≤ 8 us | 4.06 | 4.596 | 3.917 | — | configured | met |
+| release_overshoot | ≤ 150 mV at VIN 1.15 V | 121 | 124.7 | 128.6 | — | configured | met |
+| release_recovery | ≤ 8 us at VIN 1.15 V | 4.06 | 4.596 | 3.917 | — | configured | met |
 | reenable_time | ≤ 100 us | 57.41 … 57.91 | 60.54 … 64.56 | 57.41 … 57.91 | — | configured | met |
 | latch_decisions | ≤ 0 | 0 | 0 | 0 | — | configured | met |
 | latch_offset | ≥ -3 and ≤ 3 mV | 0.1697 | 0.1306 | 0.01343 | — | configured | met |

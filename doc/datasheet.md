@@ -30,9 +30,9 @@ kit's two standard cells of the logic's interface as Magic extracts them from th
 | VOUT | output | 1.000 V, 0 to 2 mA |
 | VREF | input | 0.5 V reference, MOS gates only (the benches drive it through 10 kΩ) |
 | CLK | input | 1 MHz calibration clock; it can stop once RDY is high and must run from EN rising until then, and again from BO rising until RDY |
-| EN | input | high: calibrate, then regulate; low: pass off, blocks off, logic reset |
+| EN | input | high: calibrate, then regulate; low: pass off, blocks off, logic reset; VOUT is not pulled down, and at fast, hot corners the pass's leakage can hold a light load well above 0 V |
 | BYP | input | test only, tied low in use: while high the trim is held at mid-scale (100000) |
-| RDY | output | high once the loop runs on the found code; low at once when VIN falls below the brown-out trip |
+| RDY | output | high once the loop runs on the found code; VOUT may still be settling then: at ss_cold it enters 1.000 V ±15 mV for good about 7 µs after RDY, at tt and ff_hot by RDY (enable bench at ss_cold, every block extracted, a run of commit d944018 outside CI: 6.6 µs at VIN 1.15 V, 6.3 µs at 1.30 V; at tt and ff_hot calibration_time_enable equals the time of RDY); low at once when VIN falls below the brown-out trip |
 | BO | output | brown-out: high from a VIN dip below the trip until the recalibration that follows it ends with RDY high; low while EN is low and after EN rises with VIN good |
 
 ## Operating conditions
@@ -49,13 +49,14 @@ kit's two standard cells of the logic's interface as Magic extracts them from th
 
 ## Operation
 
-EN high starts the bias. The logic leaves reset two clocks after EN, bok (the bias carries
-current) and pok (the power-on reset) are all high, waits 12 clocks with VIN good (vok, trip
-about 1.10 V rising with about 19 mV of hysteresis), and then searches 6 bits at 3 clocks a bit. During the search the pass is
-off and VOUT is not driven. The loop is then released with the second stage's sink limited for
-24 clocks (RELEASE), and RDY rises 58 clocks after EN. The code is held until EN falls or a
-brown-out re-arms the search, whatever the temperature does; bok is ignored once RDY has been
-high, so a bias dip alone does not restart the search.
+EN high starts the bias. The logic leaves reset two clocks after EN, bok (the bias carries current)
+and pok (the power-on reset) are all high, waits 12 clocks with VIN good (vok, trip about 1.10 V
+rising with about 19 mV of hysteresis on a 0.5 mV/µs ramp; it is smaller on a slower ramp), and
+then searches 6 bits at 3 clocks a bit. During the search the pass is off and VOUT is not driven.
+The loop is then released with the second stage's sink limited for 24 clocks (RELEASE), and RDY
+rises 58 clocks after EN. The code is held until EN falls or a brown-out re-arms the search,
+whatever the temperature does; bok is ignored once RDY has been high, so a bias dip alone does not
+restart the search.
 
 ## Brown-out
 
@@ -89,7 +90,7 @@ of the analog top at tt with cal and calb at VSS (schematic blocks, run beside t
 gave VOUT 0.13, 0.21, 0.30, 0.28, 0.03 and 0.01 V at VIN 0, 0.1, 0.2, 0.3, 0.4 and 0.5 V, with
 1.1 to 1.5 µA drawn from VREF, and 0.3 mV at VIN 0 with VREF at 0 V. The largest level is
 therefore about 0.3 V, and it ends once VIN passes about 0.4 V. A load that cannot take this
-must be held off until RDY.
+must be held off until VOUT has settled, about 7 µs after RDY at ss_cold.
 
 ## Electrical characteristics
 
@@ -128,17 +129,17 @@ calibration_point on are limits of the project's own (their reasons follow).
 | line_peak: VOUT excursion for VIN steps vdd -> 1.15 -> 1.30 -> 1.15 V in 2 us, at no load and 2 mA | ≥ -80 and ≤ 80 | -57.31 | -51.57 … 57.71 | 60.67 | mV | transistors, extracted |
 | line_settling: time from each VIN step until VOUT stays inside 1.000 V +-15 mV | ≤ 15 | 0 | 1.997 … 9.033 | 10.6 | us | transistors, extracted |
 | line_reversals: turns of VOUT by more than 5 mV within 10 us of each VIN step, no load and 2 mA: a damped response turns two or three times, the pull-up's burst of R22 eight or more | ≤ 4 | 0 | 1 … 3 | 3 |  | transistors, extracted |
-| release_overshoot: VOUT rise for a 2 mA to 10 uA step with a 1 us edge | ≤ 150 | 121 | 121 | 128.6 | mV | transistors, extracted |
-| release_recovery: time from the 2 mA to 10 uA step until VOUT stays inside 1.000 V +-15 mV | ≤ 8 | 3.917 | 4.06 | 4.596 | us | transistors, extracted |
+| release_overshoot: VOUT rise for a 2 mA to 10 uA step with a 1 us edge, at VIN 1.15 V | ≤ 150 | 121 | 121 | 128.6 | mV | transistors, extracted |
+| release_recovery: time from the 2 mA to 10 uA step until VOUT stays inside 1.000 V +-15 mV, at VIN 1.15 V | ≤ 8 | 3.917 | 4.06 | 4.596 | us | transistors, extracted |
 | reenable_time: after an EN-low pulse in SEARCH (0.5 us) and in RUN (10 us): time from EN rising until RDY is high and VOUT stays inside the band | ≤ 100 | 57.41 | 57.41 … 57.91 | 64.56 | us | transistors, extracted |
 | latch_decisions: wrong decisions in four strobes at +-1 mV about the latch offset | ≤ 0 | 0 | 0 | 0 |  | transistors, extracted |
 | latch_offset: latch input offset at a 0.5 V common mode (nd against VREF) | ≥ -3 and ≤ 3 | 0.01343 | 0.1697 | 0.1697 | mV | transistors, extracted |
 | latch_decision_time: strobe to decision with 1 mV of overdrive | ≤ 100 | 9.143 | 13.56 | 21.71 | ns | transistors, extracted |
-| vin_good_trip: rising VIN at which vok goes high: below the lowest 1.15 V with margin | ≥ 1.07 and ≤ 1.13 | 1.102 | 1.104 | 1.104 | V | transistors, extracted |
-| vin_good_hysteresis: rising less falling trip | ≥ 10 and ≤ 50 | 17.96 | 18.77 | 19.11 | mV | transistors, extracted |
+| vin_good_trip: rising VIN at which vok goes high on a 0.5 mV/us ramp: below the lowest 1.15 V with margin | ≥ 1.07 and ≤ 1.13 | 1.102 | 1.104 | 1.104 | V | transistors, extracted |
+| vin_good_hysteresis: rising less falling trip on a 0.5 mV/us ramp; it is smaller on a slower ramp | ≥ 10 and ≤ 50 | 17.96 | 18.77 | 19.11 | mV | transistors, extracted |
 | calibration_switch_drop: VIN - ng with the pass gate held by the calibration switch against a 50 uA sink | ≤ 50 | 22.16 | 23.79 | 25.4 | mV | transistors, extracted |
 | calibration_switch_leakage: leakage of the open switches into ng | ≤ 1 | 0.0005209 | 0.002795 … 0.01196 | 0.3 | nA | transistors, extracted |
-| brownout_trip: falling VIN at which vok goes low: the brown-out trip | ≥ 1.05 and ≤ 1.12 | 1.084 | 1.085 | 1.085 | V | transistors, extracted |
+| brownout_trip: falling VIN at which vok goes low on a 0.5 mV/us ramp: the brown-out trip | ≥ 1.05 and ≤ 1.12 | 1.084 | 1.085 | 1.085 | V | transistors, extracted |
 | brownout_detect_us: VIN falling at 0.1 V/us through 1.12 V (the top of the trip's window) to BO high, for dips to 1.06, 0.5 and 0 V | ≥ 0 and ≤ 5 | 2.045 | 2.746 … 3.103 | 3.564 | us | transistors, extracted |
 | brownout_recovery_us: VIN back above 1.15 V after each dip until RDY is high and VOUT inside 1.000 V +-15 mV for good; the 0 V dip starts the logic from a scrambled state | ≤ 100 | 57.01 | 58.21 … 62.45 | 93.16 | us | transistors, extracted |
 | brownout_vout_min: lowest VOUT from VIN's return above 1.15 V until RDY, after the dip to 1.06 V for 10 us: the re-arm keeps the pass on | ≥ 0.97 | 0.9893 | 0.9996 … 0.9996 | 1.002 | V | transistors, extracted |
@@ -181,6 +182,11 @@ The rejection falls to about 0 dB (slightly negative, −0.5 to −0.9 dB) above
 where the loop has no gain left and the pass's gate follows VIN through its capacitances.
 
 ![Load step 10 µA to 2 mA and back](step.png)
+
+The steps start and end at 10 µA; to or from no load both excursions are larger, and the drop
+exceeds 200 mV at 85 °C. The step bench with the load's 10 µA ends set to 0, at tt, 85 °C and
+VIN 1.15 V, every block extracted (a run of commit d944018 outside CI), gave a drop of 210.7 mV,
+a rise of 141.6 mV and a return inside ±15 mV 8.7 µs after the release to no load.
 
 ![VIN steps at no load and 2 mA](line.png)
 
@@ -234,7 +240,7 @@ CLK stopped once RDY is high the IP draws about 6.15 µA at tt; with it running,
 | line_peak | ±80 mV | VIN steps of 150 mV in 2 µs at no load: the pass is cut only slowly (design notes, R13), and the runs after the fixes gave −52 to +60 mV |
 | line_settling | 15 µs | the same steps; time back inside ±15 mV |
 | line_reversals | 4 turns | a damped response turns two or three times by more than 5 mV within 10 µs of a VIN step; a pull-up that fires in bursts turns eight or more times (R22) |
-| release_overshoot | 150 mV | 2 mA to 10 µA in 1 µs; the rise that the load sees before the pull-up cuts the pass |
+| release_overshoot | 150 mV | 2 mA to 10 µA in 1 µs; the rise that the load sees before the pull-up cuts the pass. At VIN 1.30 V the rise is larger and exceeds 150 mV at ff_hot (152.0 mV: step bench at VIN 1.30 V, every block extracted, a run of commit d944018 outside CI); no row covers it. |
 | release_recovery | 8 µs | time back inside ±15 mV after that release |
 | reenable_time | 100 µs | an EN-low pulse in SEARCH and in RUN must be followed by a full calibration within the enable budget |
 | latch_decisions, latch_offset, latch_decision_time | 0 wrong, ±3 mV, 100 ns | the latch reads nd, whose swing is about 280 mV a code near balance, so 3 mV is below 0.02 code; one clock phase is 1 µs |
