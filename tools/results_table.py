@@ -63,6 +63,10 @@ def table(values_csv):
         limit = (" and ".join(lim) or "reported") + f" {r.get('unit', '')}"
         vin = ONE_VIN.search(r.get("about", ""))
         if vin:
+            # the words must name the VIN that the row runs at, or the table would state a wrong one
+            if float(vin.group(0).split()[2]) != r.get("at", {}).get("vdd"):
+                raise SystemExit(f"{r['name']}: about says '{vin.group(0)}', but at.vdd is "
+                                 f"{r.get('at', {}).get('vdd')}")
             limit = limit.strip() + " " + vin.group(0)
         if r.get("stretch"):
             limit += " (stretch)"
